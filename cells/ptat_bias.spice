@@ -1,0 +1,91 @@
+* ptat bias generator
+.subckt ptat_bias vcc gnd ilna ilo iif idet itest vcas vbsw isense
+
+* delta-vbe core, 10 ua a branch
+xmcore_diode ptat_gate ptat_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8u $ 2 ua/sq keeps q2 out of saturation at slow_cold
+xmcore_mirror core_base ptat_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8u $ unit of the ptat line
+xqcore_unit core_base core_base gnd gnd npn13G2 Nx=1
+xqcore_ratio1 ptat_gate core_base core_emitter gnd npn13G2 Nx=1 $ eight separate instances for ln 8
+xqcore_ratio2 ptat_gate core_base core_emitter gnd npn13G2 Nx=1
+xqcore_ratio3 ptat_gate core_base core_emitter gnd npn13G2 Nx=1
+xqcore_ratio4 ptat_gate core_base core_emitter gnd npn13G2 Nx=1
+xqcore_ratio5 ptat_gate core_base core_emitter gnd npn13G2 Nx=1
+xqcore_ratio6 ptat_gate core_base core_emitter gnd npn13G2 Nx=1
+xqcore_ratio7 ptat_gate core_base core_emitter gnd npn13G2 Nx=1
+xqcore_ratio8 ptat_gate core_base core_emitter gnd npn13G2 Nx=1
+xrcore core_emitter gnd gnd rppd w=1u l=21.2u $ vt ln 8 over 10 ua
+
+* start-up
+xmstart_pullup startup gnd vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u $ under 1 ua, always on
+xmstart_sense startup core_base gnd gnd sg13_hv_nmos w=10u l=1u ng=1 ad=4p as=4p pd=20.8u ps=20.8u $ outpulls the pull-up with core_base at vbe
+xmstart_kick ptat_gate startup gnd gnd sg13_hv_nmos w=0.5u l=2u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u $ weak kick, off once the core runs
+
+* flat current
+* The split device carries 20 ua of ptat less vbe/r and its copy takes that from 23.6 ua
+* of ptat, so the flat sink receives 3.6 ua of ptat plus vbe/r without an amplifier.
+xmsplit_feed split ptat_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=2 ad=4p as=4p pd=20.8u ps=20.8u $ keeps the split device on at -20 c
+xqsplit split split split_emitter gnd npn13G2 Nx=1
+xrsplit_emitter split_emitter gnd gnd rppd w=1u l=5u $ light degeneration, more would flatten the vbe slope
+xrsplit split gnd gnd rppd w=0.5u l=161u $ vbe/r share of the flat current
+xmdifference_feed difference ptat_gate vcc vcc sg13_hv_pmos w=11.8u l=2u ng=1 m=2 ad=4.7p as=4.7p pd=24.4u ps=24.4u $ ptat share of the flat current
+xqdifference difference split difference_emitter gnd npn13G2 Nx=1
+xrdifference_emitter difference_emitter gnd gnd rppd w=1u l=5u
+xmflat_sink difference difference gnd gnd sg13_hv_nmos w=5u l=2u ng=1 ad=2p as=2p pd=10.8u ps=10.8u $ 12.5 ua unit of the flat sinks
+xmflat_mirror flat_gate difference gnd gnd sg13_hv_nmos w=5u l=2u ng=1 ad=2p as=2p pd=10.8u ps=10.8u
+xmflat_diode flat_gate flat_gate vcc vcc sg13_hv_pmos w=12.5u l=2u ng=1 ad=5p as=5p pd=25.8u ps=25.8u $ same density as the ptat line
+
+* ptat sink line
+xmsink_feed ptat_sink ptat_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8u
+xmsink_diode ptat_sink ptat_sink gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u $ long for isense at up to vcc
+
+* level feeds
+* vcas sits 0.1 v below vcc at slow_cold, too close for a follower. Both levels are
+* shunt regulators fed from a pmos line at 0.25 ua/sq, which keeps about 80% of its
+* current with 0.09 v across it.
+xmfeed_sink feed_gate difference gnd gnd sg13_hv_nmos w=5u l=2u ng=1 ad=2p as=2p pd=10.8u ps=10.8u
+xmfeed_diode feed_gate feed_gate vcc vcc sg13_hv_pmos w=25u l=0.5u ng=1 ad=10p as=10p pd=50.8u ps=50.8u
+
+* cascode level
+xmcascode_feed vcas feed_gate vcc vcc sg13_hv_pmos w=25u l=0.5u ng=1 m=28 ad=10p as=10p pd=50.8u ps=50.8u $ 350 ua holds the droop under 10 mv at 50 ua
+xrcascode_collector vcas cascode_collector gnd rppd w=2u l=8u $ keeps vce under 1.5 v at slow_cold
+xqcascode cascode_collector cascode_base gnd gnd npn13G2 Nx=2 $ two emitters halve the ohmic droop
+xrcascode vcas cascode_base gnd rppd w=1u l=51.65u $ 0.6 v over vbe at 1 ma an emitter
+xmcascode_flat cascode_base difference gnd gnd sg13_hv_nmos w=5u l=2u ng=1 m=4 ad=2p as=2p pd=10.8u ps=10.8u $ 50 ua swamps the shunt base current
+xccascode vcas gnd cap_cmim w=36u l=36u
+
+* switch level
+xmswitch_feed vbsw feed_gate vcc vcc sg13_hv_pmos w=25u l=0.5u ng=1 m=11 ad=10p as=10p pd=50.8u ps=50.8u $ 137 ua for 20 ua of load
+xrswitch_collector vbsw switch_collector gnd rppd w=2u l=16u
+xqswitch switch_collector switch_base gnd gnd npn13G2 Nx=2
+xrswitch vbsw switch_base gnd rppd w=1u l=60.8u $ 0.5 v over vbe at 0.75 ma an emitter
+xmswitch_flat switch_base difference gnd gnd sg13_hv_nmos w=5u l=2u ng=1 m=3 ad=2p as=2p pd=10.8u ps=10.8u
+xcswitch vbsw gnd cap_cmim w=36u l=36u
+
+* ptat outputs
+xmlna_feed lna_sink ptat_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=10 ad=4p as=4p pd=20.8u ps=20.8u $ 100 ua relay keeps the large lna mirror off the core gate
+xmlna_sink lna_sink lna_sink gnd gnd sg13_hv_nmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8u
+xmlna_pull lna_gate lna_sink gnd gnd sg13_hv_nmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8u
+xmlna_diode lna_gate lna_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=10 ad=4p as=4p pd=20.8u ps=20.8u
+xmlna ilna lna_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=200 ad=4p as=4p pd=20.8u ps=20.8u $ 2 ma, density of q1
+xmlo ilo ptat_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=20 ad=4p as=4p pd=20.8u ps=20.8u
+xmsense isense ptat_sink gnd gnd sg13_hv_nmos w=8u l=4u ng=1 m=2 ad=3.2p as=3.2p pd=16.8u ps=16.8u
+
+* flat outputs
+xmif iif flat_gate vcc vcc sg13_hv_pmos w=12.5u l=2u ng=1 m=12 ad=5p as=5p pd=25.8u ps=25.8u
+xmdet idet flat_gate vcc vcc sg13_hv_pmos w=12.5u l=2u ng=1 m=8 ad=5p as=5p pd=25.8u ps=25.8u
+xmtest itest flat_gate vcc vcc sg13_hv_pmos w=12.5u l=2u ng=1 m=8 ad=5p as=5p pd=25.8u ps=25.8u
+
+* wire loads
+xwptat ptat_gate gnd cparasitic c=20f
+xwbase core_base gnd cparasitic c=10f
+xwemitter core_emitter gnd cparasitic c=3f
+xwstart startup gnd cparasitic c=3f
+xwsplit split gnd cparasitic c=5f
+xwdifference difference gnd cparasitic c=10f
+xwflat flat_gate gnd cparasitic c=20f
+xwsink ptat_sink gnd cparasitic c=5f
+xwlna lna_gate gnd cparasitic c=20f
+xwfeed feed_gate gnd cparasitic c=20f
+xwcascode cascode_base gnd cparasitic c=3f
+xwswitch switch_base gnd cparasitic c=3f
+.ends ptat_bias

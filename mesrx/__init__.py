@@ -1,0 +1,1 @@
+"""Measurements on the simulation results of the mesrx receive channel."""

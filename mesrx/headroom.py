@@ -1,0 +1,66 @@
+import argparse
+import sys
+
+import numpy as np
+
+from mesrx.netlist import NetlistError, hbt_terminals
+from mesrx.rawfile import RawFileError, read_raw
+
+TOP_NETS = "rfin lo_inp lo_inn ifp ifn test_out test_en sel0 sel1 hold win_ok vcc vddd 0".split()
+
+
+def extremes(record, terminals, begin, end):
+    """Highest collector-emitter and least collector-base voltage of each device over a window."""
+    time = record["time"]
+    inside = (time >= begin) & (time <= end)
+    if inside.sum() < 2:
+        raise ValueError(f"no samples from {begin:g} s to {end:g} s")
+
+    def voltage(net):
+        return np.zeros(inside.sum()) if net == "0" else record[net][inside]
+
+    rows = []
+    for path, c, b, e in terminals:
+        vce = voltage(c) - voltage(e)
+        vcb = voltage(c) - voltage(b)
+        rows.append((path, vce.max(), vcb.min()))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m mesrx.headroom",
+        description="Peak VCE and least VCB of every npn13G2 of the channel over windows of a transient.",
+    )
+    parser.add_argument("raw", help="ngspice raw file with every node voltage saved")
+    parser.add_argument("--cells", default="cells", help="folder of the cell files")
+    parser.add_argument("--top", default="mesrx_channel")
+    parser.add_argument("--instance", default="xdut")
+    parser.add_argument("--window", nargs=3, action="append", metavar=("NAME", "BEGIN", "END"), required=True,
+                        help="a named time window, in s; give one for each mode")
+    args = parser.parse_args(argv)
+
+    try:
+        terminals = hbt_terminals(args.cells, args.top, args.instance, TOP_NETS)
+        nets = sorted({n for _, *three in terminals for n in three if n != "0"})
+        record = read_raw(args.raw, nets)
+        results = {name: extremes(record, terminals, float(begin), float(end)) for name, begin, end in args.window}
+    except (NetlistError, RawFileError, ValueError) as error:
+        sys.exit(f"headroom: {error}")
+
+    print(f"hbt_count = {len(terminals)}")
+    worst_vce, worst_vcb = [], []
+    for name, rows in results.items():
+        path, vce, _ = max(rows, key=lambda row: row[1])
+        low_path, _, vcb = min(rows, key=lambda row: row[2])
+        print(f"vce_max_{name}_v = {vce:.4f}")
+        print(f"vcb_min_{name}_v = {vcb:.4f}")
+        print(f"# {name}: highest vce at {path}, least vcb at {low_path}")
+        worst_vce.append(vce)
+        worst_vcb.append(vcb)
+    print(f"vce_max_v = {max(worst_vce):.4f}")
+    print(f"vcb_min_v = {min(worst_vcb):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,46 @@
+import numpy as np
+import pytest
+
+from mesrx.detector import fit_phases, worst_phase_deg, worst_step
+
+QUARTER_TURNS = np.array([0, 90, 180, 270])
+
+
+def steps(a, b, theta0_deg):
+    return a + b * np.cos(np.radians(QUARTER_TURNS - theta0_deg))
+
+
+def test_leakage_between_the_samples():
+    samples = steps(30, 8, 45)
+    assert samples.min() == pytest.approx(30 - 8 / np.sqrt(2))
+    fit = fit_phases(samples)
+    assert worst_step(fit) == pytest.approx(22)
+    assert worst_phase_deg(fit) == pytest.approx(225)
+
+
+@pytest.mark.parametrize("theta0_deg", [0, 10, 100, 190, 280, 315])
+def test_every_quadrant(theta0_deg):
+    fit = fit_phases(steps(40, 5, theta0_deg))
+    assert (fit.a, fit.b) == pytest.approx((40, 5))
+    assert fit.theta0 == pytest.approx(theta0_deg)
+    assert worst_phase_deg(fit) == pytest.approx((theta0_deg + 180) % 360)
+
+
+def test_no_leakage():
+    fit = fit_phases([25, 25, 25, 25])
+    assert worst_step(fit) == pytest.approx(25)
+
+
+def test_uneven_phases():
+    phases = np.array([0, 60, 150, 250])
+    samples = 30 + 8 * np.cos(np.radians(phases - 45))
+    fit = fit_phases(samples, phases)
+    assert worst_step(fit) == pytest.approx(22)
+    assert worst_phase_deg(fit) == pytest.approx(225)
+
+
+def test_bad_steps():
+    with pytest.raises(ValueError):
+        fit_phases([30, 31, 29])
+    with pytest.raises(ValueError):
+        fit_phases([30, 31, float("nan"), 29])

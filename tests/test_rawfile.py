@@ -1,0 +1,68 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mesrx.rawfile import RawFileError, read_raw
+
+RC_STEP = Path(__file__).parent / "cases" / "rc_step.raw"
+TAU = 1e3 * 10e-12
+EDGE_START = 10e-9
+EDGE = 1e-9
+
+
+def rc_response(t):
+    """Response of the rc_step.sp network to its ramped step."""
+    ramp = t - EDGE_START
+    rising = (ramp - TAU * (1 - np.exp(-ramp / TAU))) / EDGE
+    settled = 1 - TAU / EDGE * (np.exp(EDGE / TAU) - 1) * np.exp(-ramp / TAU)
+    return np.where(ramp <= 0, 0.0, np.where(ramp < EDGE, rising, settled))
+
+
+def copy_cut(tmp_path, keep):
+    content = RC_STEP.read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(content[:keep(len(content))])
+    return cut
+
+
+def test_reads_the_rc_step():
+    record = read_raw(RC_STEP, ["v(in)", "out"])
+    assert set(record) == {"time", "v(in)", "out"}
+    assert record["time"][0] == 0 and record["time"][-1] == pytest.approx(100e-9)
+    assert np.all(np.diff(record["time"]) > 0)
+    assert record["v(in)"][-1] == pytest.approx(1.0)
+    assert np.max(np.abs(record["out"] - rc_response(record["time"]))) < 5e-4
+
+
+@pytest.mark.parametrize("keep", [lambda n: n - 24, lambda n: n - 5, lambda n: n // 2, lambda n: 150])
+def test_truncated_file(tmp_path, keep):
+    with pytest.raises(RawFileError, match="cut.raw"):
+        read_raw(copy_cut(tmp_path, keep), ["out"])
+
+
+@pytest.mark.parametrize("change, message", [(1, "truncated"), (-1, "beyond the points")])
+def test_header_point_count_wrong(tmp_path, change, message):
+    content = RC_STEP.read_bytes()
+    points = int(content.split(b"No. Points: ")[1].split(b"\n")[0])
+    edited = tmp_path / "edited.raw"
+    edited.write_bytes(content.replace(f"No. Points: {points}".encode(), f"No. Points: {points + change}".encode()))
+    with pytest.raises(RawFileError, match=message):
+        read_raw(edited, ["out"])
+
+
+def test_garbled_file(tmp_path):
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(bytes(range(256)) * 8)
+    with pytest.raises(RawFileError):
+        read_raw(garbled, ["out"])
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(RawFileError, match="no such raw file"):
+        read_raw(tmp_path / "absent.raw", ["out"])
+
+
+def test_missing_vector():
+    with pytest.raises(RawFileError, match="no vector ifp"):
+        read_raw(RC_STEP, ["out", "ifp"])
