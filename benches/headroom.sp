@@ -1,5 +1,7 @@
 mesrx headroom and breakdown
-.include $ROOT/cells/mesrx_channel.spice
+.include @HEADER@
+.include @NETLIST@
+.include @TOP@
 .param flo=61e9 prf_dbm=-25
 .param vav={sqrt(2*50*1e-3*pow(10,prf_dbm/10))}
 
@@ -37,7 +39,8 @@ xdut rfin lo_inp lo_inn ifp ifn test_out test_en sel0 sel1 hold win_ok vcc vddd 
 
 .control
 set num_threads=1
+save @SAVE@
 tran 0.5p 14n 0 0.5p
-write headroom.raw all
+write @RAW@
 .endc
 .end

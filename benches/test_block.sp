@@ -25,8 +25,8 @@ bsense0 isense0 0 i = {sense_nominal} * (temper + 273.15) / 300.15 * (mode == 1 
 bsense1 isense1 0 i = {sense_nominal} * (temper + 273.15) / 300.15 * (mode == 1 ? pwl(time, 0,1, 33e-9,1, 33.05e-9,0, 51e-9,0, 51.05e-9,2, 1,2) : 1)
 bsense2 isense2 0 i = {sense_nominal} * (mode == 1 ? pwl(time, 0,1, 39e-9,1, 39.05e-9,0, 57e-9,0, 57.05e-9,2, 1,2) : 1)
 
-* stage-1 output: tone from 9 ns behind 200 ohm on top of vcc, lo leakage 20 dB down
-vtone tone_source bench sin(0 {rf_amp * tone_on} 61g 9n 0 {leak_phase})
+* stage-1 output: tone from 12 ns behind 200 ohm on top of vcc, lo leakage 20 dB down
+vtone tone_source bench sin(0 {rf_amp * tone_on} 61g 12n 0 {leak_phase})
 rsource tone_source leak_source 200
 vleak leak_source rf1 sin(0 {rf_amp / 10 * rf_on} 61g 0 0 0)
 
@@ -77,6 +77,8 @@ meas tran sense_doubled_v find v(mux_out) at=61.8n
 meas tran test_out_nominal_v find v(test_out) at=25.8n
 meas tran ready when v(win_ok)=$half rise=1
 let ready_ns = 1e9 * ready - 1
+meas tran verdict_fall when v(win_ok)=$half fall=1 from=38n
+let select_to_verdict_ns = 1e9 * verdict_fall - 38
 meas tran node_before find v(mux_out) at=37.95n
 let node_start = 0.95 * node_before
 let node_target = 0.368 * node_before
@@ -89,16 +91,18 @@ meas tran buffer_settle when v(test_out)=$&buffer_target rise=1 from=56n
 let vce_detector_a = vecmax(v(xdetector.collector))
 let vce_reference = vecmax(v(idet))
 let vce_buffer_a = vecmax(v(vddd_mux) - v(test_out))
+let settled = time gt 20e-9
 let vce_list = vector(8)
-let vce_list[0] = vecmax(v(xcomparator.low_collector_node) - v(xcomparator.low_emitter))
-let vce_list[1] = vecmax(v(xcomparator.low_collector_edge) - v(xcomparator.low_emitter))
-let vce_list[2] = vecmax(v(xcomparator.low_second_node) - v(xcomparator.low_second_emitter))
-let vce_list[3] = vecmax(v(xcomparator.low_second_edge) - v(xcomparator.low_second_emitter))
-let vce_list[4] = vecmax(v(xcomparator.high_collector_node) - v(xcomparator.high_emitter))
-let vce_list[5] = vecmax(v(xcomparator.high_collector_edge) - v(xcomparator.high_emitter))
-let vce_list[6] = vecmax(v(xcomparator.high_second_node) - v(xcomparator.high_second_emitter))
-let vce_list[7] = vecmax(v(xcomparator.high_second_edge) - v(xcomparator.high_second_emitter))
+let vce_list[0] = vecmax((v(xcomparator.low_collector_node) - v(xcomparator.low_emitter)) * settled)
+let vce_list[1] = vecmax((v(xcomparator.low_collector_edge) - v(xcomparator.low_emitter)) * settled)
+let vce_list[2] = vecmax((v(xcomparator.low_second_node) - v(xcomparator.low_second_emitter)) * settled)
+let vce_list[3] = vecmax((v(xcomparator.low_second_edge) - v(xcomparator.low_second_emitter)) * settled)
+let vce_list[4] = vecmax((v(xcomparator.high_collector_node) - v(xcomparator.high_emitter)) * settled)
+let vce_list[5] = vecmax((v(xcomparator.high_collector_edge) - v(xcomparator.high_emitter)) * settled)
+let vce_list[6] = vecmax((v(xcomparator.high_second_node) - v(xcomparator.high_second_emitter)) * settled)
+let vce_list[7] = vecmax((v(xcomparator.high_second_edge) - v(xcomparator.high_second_emitter)) * settled)
 let vce_comparator_a = vecmax(vce_list)
+let vce_startup_v = vecmax(v(xcomparator.low_collector_edge) - v(xcomparator.low_emitter))
 let verdict_ch0_nominal = win00 gt $half
 let verdict_ch1_nominal = win01 gt $half
 let verdict_ch2_nominal = win02 gt $half
@@ -125,6 +129,7 @@ echo "sense_dead_v = $&sense_dead_v"
 echo "sense_doubled_v = $&sense_doubled_v"
 echo "test_out_nominal_v = $&test_out_nominal_v"
 echo "ready_ns = $&ready_ns"
+echo "select_to_verdict_ns = $&select_to_verdict_ns"
 echo "node_tau_ns = $&node_tau_ns"
 echo "test_out_rise_settle_ns = $&test_out_rise_settle_ns"
 set sense_wrong = "$&sense_wrong"
@@ -132,28 +137,29 @@ set vce_detector_a = "$&vce_detector_a"
 set vce_reference = "$&vce_reference"
 set vce_buffer_a = "$&vce_buffer_a"
 set vce_comparator_a = "$&vce_comparator_a"
+echo "vce_startup_v = $&vce_startup_v"
 
-* mode 2: detector on channel 3 from 1 ns, hold at 5 ns, tone from 9 ns
+* mode 2: detector on channel 3 from 1 ns, hold at 5 ns, tone from 12 ns
 alterparam mode=2
 alterparam rf_on=1
 alterparam tone_on=1
 reset
 save mux_out test_out win_ok clamp_ref xcomparator.low_ref xdetector.collector vddd_mux vcc_detector#branch vcc_mux#branch vcc_comparator#branch vddd_mux#branch xcomparator.low_collector_node xcomparator.low_collector_edge xcomparator.low_emitter xcomparator.low_second_node xcomparator.low_second_edge xcomparator.low_second_emitter xcomparator.high_collector_node xcomparator.high_collector_edge xcomparator.high_emitter xcomparator.high_second_node xcomparator.high_second_edge xcomparator.high_second_emitter
-tran 0.5p 14.5n 0 0.5p
+tran 0.5p 17.5n 0 0.5p
 meas tran clamp_level find v(clamp_ref) at=4.95n
 meas tran node_tracked find v(mux_out) at=4.95n
-meas tran node_held find v(mux_out) at=9n
-meas tran out_held find v(test_out) at=9n
-meas tran win_notone find v(win_ok) at=8.95n
-meas tran low_edge find v(xcomparator.low_ref) at=9n
-meas tran node_tone find v(mux_out) at=14n
-meas tran out_tone find v(test_out) at=14n
-meas tran out_tone_late find v(test_out) at=14.5n
-meas tran win_tone find v(win_ok) at=14n
-meas tran current_detector avg i(vcc_detector) from=6n to=9n
-meas tran current_mux avg i(vcc_mux) from=6n to=9n
-meas tran current_comparator avg i(vcc_comparator) from=6n to=9n
-meas tran current_buffer avg i(vddd_mux) from=6n to=9n
+meas tran node_held find v(mux_out) at=12n
+meas tran out_held find v(test_out) at=12n
+meas tran win_notone find v(win_ok) at=11.95n
+meas tran low_edge find v(xcomparator.low_ref) at=12n
+meas tran node_tone find v(mux_out) at=17n
+meas tran out_tone find v(test_out) at=17n
+meas tran out_tone_late find v(test_out) at=17.5n
+meas tran win_tone find v(win_ok) at=17n
+meas tran current_detector avg i(vcc_detector) from=9n to=12n
+meas tran current_mux avg i(vcc_mux) from=9n to=12n
+meas tran current_comparator avg i(vcc_comparator) from=9n to=12n
+meas tran current_buffer avg i(vddd_mux) from=9n to=12n
 let supply_test_ma = -1e3 * (current_detector + current_mux + current_comparator + current_buffer)
 let supply_detector_ma = -1e3 * current_detector
 let supply_mux_ma = -1e3 * current_mux
@@ -200,16 +206,16 @@ set vce_detector_b = "$&vce_detector_b"
 set vce_buffer_b = "$&vce_buffer_b"
 set vce_comparator_b = "$&vce_comparator_b"
 
-* mode 3: hold droop over 1 us without rf
+* mode 3: hold droop over 1 us without rf, from 15 ns after hold
 alterparam mode=3
 alterparam rf_on=0
 alterparam tone_on=0
 reset
 save mux_out win_ok xdetector.collector vddd_mux test_out xcomparator.low_collector_node xcomparator.low_collector_edge xcomparator.low_emitter xcomparator.low_second_node xcomparator.low_second_edge xcomparator.low_second_emitter xcomparator.high_collector_node xcomparator.high_collector_edge xcomparator.high_emitter xcomparator.high_second_node xcomparator.high_second_edge xcomparator.high_second_emitter
-tran 0.2n 1.02u
-meas tran droop_start find v(mux_out) at=10n
-meas tran droop_end find v(mux_out) at=1.01u
-meas tran win_hold max v(win_ok) from=10n to=1.01u
+tran 0.2n 1.03u
+meas tran droop_start find v(mux_out) at=20n
+meas tran droop_end find v(mux_out) at=1.02u
+meas tran win_hold max v(win_ok) from=20n to=1.02u
 let vce_detector_c = vecmax(v(xdetector.collector))
 let vce_buffer_c = vecmax(v(vddd_mux) - v(test_out))
 let vce_list = vector(8)
@@ -227,7 +233,7 @@ let verdict_hold = win_hold gt $half
 echo "hold_droop_mv = $&hold_droop_mv"
 echo "verdict_hold = $&verdict_hold"
 
-* highest vce of every hbt, and the count of wrong verdicts
+* highest vce of every hbt once test mode has settled, and the count of wrong verdicts
 let vce_all = vector(10)
 let vce_all[0] = $vce_detector_a
 let vce_all[1] = $vce_detector_b

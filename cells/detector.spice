@@ -15,23 +15,17 @@ xw_collector collector gnd cparasitic c=3f
 
 * current mirror turns the rise in collector current into a rising output
 xm_diode collector collector vcc vcc sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u     $ wide, keeps the collector 0.6 V above ground at slow_cold
-xm_output1 output collector vcc vcc sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm_output2 output collector vcc vcc sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm_output3 output collector vcc vcc sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm_output4 output collector vcc vcc sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm_output output collector vcc vcc sg13_hv_pmos w=10u l=0.45u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xr_load output gnd gnd rppd w=1u l=25u             $ 1.3 V at tt, most drop the slow corners allow
 xw_output output gnd cparasitic c=5f
 
 * hold
 xc_hold held output cap_cmim w=36u l=36u       $ 1.9 pF against about 0.1 pF on the comparator node
-xm_clamp held hold_low clamp_ref gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ small, little charge injected at the hold edge
+xm_clamp held hold_b clamp_ref gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ small, little charge injected at the hold edge
 xw_held held gnd cparasitic c=3f
 
 * hold level shifter
-xm_invert_n hold_b hold gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm_invert_p hold_b hold vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm_shift_n1 hold_low hold gnd gnd sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u     $ wide against the latch at 1.08 V gate drive
-xm_shift_n2 hold_high hold_b gnd gnd sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xm_shift_p1 hold_low hold_high vcc vcc sg13_hv_pmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u     $ latch, 2.3 times weaker than the pull-down at 1.08 V against 1.98 V
-xm_shift_p2 hold_high hold_low vcc vcc sg13_hv_pmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xm_hold_shift hold_b hold gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xr_hold_pullup vcc hold_b gnd rppd w=0.5u l=190u    $ about 100 kohm, draws current only while hold is high
+xw_hold_b hold_b gnd cparasitic c=3f
 .ends detector

@@ -2,14 +2,18 @@
 .subckt if_buffer inp inn outp outn vcc gnd iif
 
 * followers
-xq8a vcc inp outp gnd npn13G2 Nx=1
-xq8b vcc inp outp gnd npn13G2 Nx=1
-xq9a vcc inn outn gnd npn13G2 Nx=1
-xq9b vcc inn outn gnd npn13G2 Nx=1
+* The shared collector drop keeps vce under 1.5 V at 1.98 V, where the load drop above
+* the inputs is largest.
+xrc vcc vccf gnd rppd w=4u l=0.5u             $ 50 ohm, 0.15 v at 3 ma
+xcc vccf gnd cap_cmim w=30u l=30u
+xq8a vccf inp outp gnd npn13G2 Nx=1           $ two instances a side for matching
+xq8b vccf inp outp gnd npn13G2 Nx=1
+xq9a vccf inn outn gnd npn13G2 Nx=1
+xq9b vccf inn outn gnd npn13G2 Nx=1
 
 * pull-down sinks
 xmr iif iif gnd gnd sg13_hv_nmos w=4u l=1u ng=2
-xmp outp iif gnd gnd sg13_hv_nmos w=40u l=1u ng=20
+xmp outp iif gnd gnd sg13_hv_nmos w=40u l=1u ng=20  $ ten times iif, 1.5 ma; saturated at 0.4 v
 xmn outn iif gnd gnd sg13_hv_nmos w=40u l=1u ng=20
 
 * wire loads

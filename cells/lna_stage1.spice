@@ -2,28 +2,32 @@
 .subckt lna_stage1 rfin rf1 vcc gnd ilna vcas isense1
 
 * input match
-xcin rfin in1 cap_cmim w=20u l=20u
-xlb in1 b1 coil l=190p
-xle e1 gnd coil l=22p
+xcin rfin in1 cap_cmim w=20u l=20u            $ 0.6 pf, -4 ohm at 61 ghz
+xlb in1 b1 coil l=190p                        $ cancels c_pi and the dc block at 61 ghz
+xle e1 gnd coil l=22p                         $ w_t le plus r_b near 50 ohm
 
 * gain devices
-xq1 c1 b1 e1 gnd npn13G2 Nx=3
+xq1 c1 b1 e1 gnd npn13G2 Nx=3                 $ 2 ma an emitter, near peak f_t at 0.55 v vce
 xq2 rf1 vcas c1 gnd npn13G2 Nx=3
-xcas vcas gnd cap_cmim w=20u l=20u
+xcas vcas gnd cap_cmim w=20u l=20u            $ cascode base ground at rf
 
 * tuned load
-xld vcc rf1 coil l=140p
-xrd vcc rf1 gnd rsil w=4u l=33.7u
+xld vcc rf1 coil l=140p                       $ resonates rf1 with the merged stage input
+* The merged stage loads the tank almost resistively, so only a low parallel
+* resistor sets the gain; rsil stays within 3% of nominal at every corner.
+xrd vcc rf1 gnd rsil w=4u l=33.7u             $ 60 ohm
 
 * bias mirror
-xqr ilna nrb gnd gnd npn13G2 Nx=1
-xrrb ilna nrb gnd rppd w=0.5u l=11.3u
-xrb1 ilna in1 gnd rppd w=0.5u l=3.58u
+* Reference and q1 run at the same density and heat alike, so q1 follows the
+* ptat reference at every temperature.
+xqr ilna nrb gnd gnd npn13G2 Nx=1             $ 2 ma, a third of q1
+xrrb ilna nrb gnd rppd w=0.5u l=11.3u         $ 6 kohm, three times rb1: equal base drops
+xrb1 ilna in1 gnd rppd w=0.5u l=3.58u         $ 2 kohm, 0.2 db of noise at the input
 xcb ilna gnd cap_cmim w=10u l=10u
 
 * bias sense
 xqs isense1 nrb es gnd npn13G2 Nx=1
-xrs es gnd gnd rppd w=0.5u l=14u
+xrs es gnd gnd rppd w=0.5u l=17u              $ 20 ua at tt
 
 * wire loads
 xw1 rf1 gnd cparasitic c=5f

@@ -2,11 +2,11 @@
 .subckt lo_buffer inp inn outp outn vcc gnd ilo
 
 * input termination and bias
-xcip inp bip cap_cmim w=14u l=14u
+xcip inp bip cap_cmim w=14u l=14u             $ 0.3 pf dc block
 xcin inn bin cap_cmim w=14u l=14u
-xrtp bip vlob gnd rppd w=4u l=0.5u
+xrtp bip vlob gnd rppd w=4u l=0.5u            $ 50 ohm
 xrtn bin vlob gnd rppd w=4u l=0.5u
-xrdt vcc vlob gnd rppd w=1u l=5.4u
+xrdt vcc vlob gnd rppd w=1u l=5.4u            $ 1.5 kohm over 7 kohm: bases 0.3 v below vcc
 xrdb vlob gnd gnd rppd w=1u l=27u
 xcdb vlob gnd cap_cmim w=20u l=20u
 
@@ -17,14 +17,14 @@ xq7a outp bin t gnd npn13G2 Nx=1
 xq7b outp bin t gnd npn13G2 Nx=1
 
 * tuned loads
-xlp vcc outp coil l=120p
+xlp vcc outp coil l=120p                      $ resonates with the pair bases near 61 ghz
 xln vcc outn coil l=120p
-xrpp vcc outp gnd rsil w=2u l=121u
+xrpp vcc outp gnd rsil w=2u l=121u            $ 425 ohm, holds the lo swing across corners
 xrpn vcc outn gnd rsil w=2u l=121u
 
 * tail sink
 xmr ilo ilo gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2
-xmt t ilo gnd gnd sg13_hv_nmos w=125u l=0.45u ng=25
+xmt t ilo gnd gnd sg13_hv_nmos w=125u l=0.45u ng=25  $ 12.5 times ilo, 2.5 ma at tt
 
 * wire loads
 xw1 outp gnd cparasitic c=5f

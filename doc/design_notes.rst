@@ -98,8 +98,53 @@ Too much LO drove Q3 into saturation
    saturated, which compressed the gain by 1.75 dB at -25 dBm. The tail went
    back to 2.5 mA with an rsil tank resistor, and X stays at 0.45 V or more.
 
+Headroom
+--------
+
+IF followers near breakdown at 1.98 V
+   With the load drop growing with VCC, an IF follower's VCE is the load drop
+   plus a VBE plus the swing, and the headroom bench gave 1.488 V at
+   fast_cold, with 12 mV to spare. A shared 50 ohm collector resistor drops
+   0.15 V at the followers' 3 mA, which the low-supply corners can spare.
+
+Logic and co-simulation
+-----------------------
+
+Co-simulation vector order
+   d_cosim maps the first node of a vector to its top bit, so a list written
+   from bit 0 fed the clock into the top input and the outputs never moved.
+   Both vectors in ``benches/sequencer.inc`` run from the top bit down.
+
+Comparisons in ngspice control scripts
+   ``>`` in a ``.control`` section is an output redirect, so ``let x = a > b``
+   wrote a file and returned a voltage. The decks compare with ``gt``.
+
+Measurement code
+----------------
+
+Truncated raw files read without complaint
+   spicelib opens a truncated binary raw file and fails only when a vector is
+   read, gives a bare TypeError for a file cut inside its header, and accepts
+   bytes past the end. ``mesrx.rawfile`` turns every spicelib error into its
+   own, and checks each binary plot's size against the points and variables
+   its header claims.
+
+Saving every node
+   The first headroom deck wrote every vector, 525 MB for 14 ns, and its post
+   script was killed. The headroom bench now flattens the cells' netlists,
+   saves only the terminal nets of the 52 HBTs and runs ngspice itself.
+
 Simulation
 ----------
+
+Test block cost
+   The first test block had about 215 MOS and 20 HBT for its level shifters,
+   decoder and comparators. Every whole-channel bench simulates it, and a time
+   point of the channel cost about 16 ms against about 2 ms for the RF path and
+   bias, so a 13 ns homodyne run took about 7 minutes and CI would have needed
+   about two hours. The test block was redrawn with resistor-load level
+   shifters, a tree of pass switches and MOS copies merged with ``m``, at about
+   50 devices.
 
 VBIC junction voltages understate VCE
    The kit's VBIC reports vbe and vbc at the internal junctions, which at 1 mA

@@ -1,10 +1,13 @@
 import argparse
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from mesrx.netlist import NetlistError, hbt_terminals
 from mesrx.rawfile import RawFileError, read_raw
+from mesrx.spice import SimulationError, fill, run, spiceinit
 
 TOP_NETS = "rfin lo_inp lo_inn ifp ifn test_out test_en sel0 sel1 hold win_ok vcc vddd 0".split()
 
@@ -27,12 +30,17 @@ def extremes(record, terminals, begin, end):
     return rows
 
 
+def save_list(nets):
+    """ngspice save arguments for the nets, on one line, since .control has no continuations."""
+    return " ".join(f"v({net})" for net in nets)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m mesrx.headroom",
         description="Peak VCE and least VCB of every npn13G2 of the channel over windows of a transient.",
     )
-    parser.add_argument("raw", help="ngspice raw file with every node voltage saved")
+    parser.add_argument("--deck", default="benches/headroom.sp", help="deck template")
     parser.add_argument("--cells", default="cells", help="folder of the cell files")
     parser.add_argument("--top", default="mesrx_channel")
     parser.add_argument("--instance", default="xdut")
@@ -40,12 +48,22 @@ def main(argv=None):
                         help="a named time window, in s; give one for each mode")
     args = parser.parse_args(argv)
 
+    folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         terminals = hbt_terminals(args.cells, args.top, args.instance, TOP_NETS)
         nets = sorted({n for _, *three in terminals for n in three if n != "0"})
-        record = read_raw(args.raw, nets)
+        spiceinit(folder)
+        deck = fill(args.deck, {
+            "HEADER": os.environ["SIGNOFF_HEADER"],
+            "NETLIST": os.environ["SIGNOFF_NETLIST"],
+            "TOP": Path(args.cells).resolve() / f"{args.top}.spice",
+            "SAVE": save_list(nets),
+            "RAW": "headroom.raw",
+        })
+        run(deck, folder, "headroom")
+        record = read_raw(folder / "headroom.raw", nets)
         results = {name: extremes(record, terminals, float(begin), float(end)) for name, begin, end in args.window}
-    except (NetlistError, RawFileError, ValueError) as error:
+    except (NetlistError, RawFileError, SimulationError, ValueError, KeyError) as error:
         sys.exit(f"headroom: {error}")
 
     print(f"hbt_count = {len(terminals)}")

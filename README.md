@@ -1,0 +1,68 @@
+# mesrx
+
+mesrx is the I path of a 60 GHz direct-conversion receive channel for an FMCW radar sensor on IHP SG13G2. A single-ended echo from 57 to 64 GHz enters a two-stage LNA whose second stage, Q3, is also the mixer's transconductor: Q3's collector feeds the emitters of an npn13G2 switching pair directly, so the channel has no separate mixer input stage. Emitter followers drive the differential IF (DC to 50 MHz) into 1 kohm and 1 pF. A PTAT bias generator biases the blocks, and a test block with a SystemVerilog sequencer lets a production tester read bias senses and an RF detector at DC.
+
+```
+ RFIN ─[lna_stage1]─┬─[merged_mixer: Q3 -> switching pair -> rsil loads]─[if_buffer]─ IFP/IFN
+  50 ohm  cascode   │        ^ LO, AC coupled onto the pair bases at VBSW
+                    │   [lo_buffer] <─ LOP/LON 61 GHz, 50 ohm a side
+                    └─[detector]──┐ (held no-tone level)
+ [ptat_bias] ─ senses ────────────┼─[analog_mux]─┬─ test buffer ─ TEST_OUT
+                                  │              └─[window_comparator]─ WIN_OK ─[selftest]─ PASS, DONE, TONE_REQ
+                                  └ SEL, HOLD <─────────────────────────────────────────┘
+```
+
+## Results
+
+Figures are transistor-level ngspice results of the schematic with estimated wire loads (no block is drawn yet), at the corners of `signoff/mesrx.limits.toml`. Each names the bench of `signoff/mesrx.toml` that made it. The noise figure and model agreement wait for the Python model, and stand in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs the `signoff` command, installed on the design machines; `signoff help` describes it. `make test` runs the pytest suite and then `signoff run` on every configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which also lists every row, cell and planted fault of the specification that is not built yet.
+
+## Use
+
+On a fresh machine, two commands do all the set-up:
+
+| command | what it does |
+|---|---|
+| `make typ` | the whole channel at the typical corner; prints conversion gain and S11, tagged schematic |
+| `make test` | pytest, then `signoff run` on every configuration |
+| `make corners` | the channel benches at every corner |
+| `make cosim` | builds the sequencer for ngspice's d_cosim (Icarus) |
+
+`make core`, `make model`, `make selftest` and `make sweeps` belong to parts not built yet and stop with a message.
+
+The tools are ngspice 45 with the kit's compiled models, Icarus Verilog 13, GNU make and Python 3.11 with numpy, scipy, scikit-rf, spicelib, pytest and matplotlib (`.ci/run` installs the Python packages and make). The kit is IHP SG13G2 in `$PDK_ROOT`.
+
+## Ports
+
+| port | dir | description |
+|---|---|---|
+| RFIN | in | single-ended RF, 50 ohm, 57 to 64 GHz |
+| LOP, LON | in | differential LO, 61 GHz, 0 dBm available into 50 ohm a side |
+| IFP, IFN | out | differential IF, DC to 50 MHz, into 1 kohm and 1 pF |
+| TEST_OUT | out | buffered mux output read at DC by the tester, loaded by 10 pF in the benches |
+| TEST_EN, STROBE, RST_N, CLK | in | test mode, tester strobe, reset, bench clock; VDDD levels |
+| PASS, DONE, TONE_REQ | out | latched result, sequence finished, request for the tester's tone; VDDD levels |
+| VCC, VDDD, GND | supply | 1.62 to 1.98 V analog, 1.08 to 1.32 V logic, ground |
+
+The analog top, `cells/mesrx_channel.spice`, brings out SEL0, SEL1, HOLD and WIN_OK between the channel and the sequencer; the benches join them through `benches/sequencer.inc`, which runs `rtl/selftest.sv` in d_cosim between kit standard cells.
+
+## Test mode
+
+With TEST_EN high, a rising STROBE starts a sequence. The sequencer selects the PTAT sense, the stage-1 sense and the merged-stage sense in turn, waits four clock cycles on each and samples WIN_OK. On the detector channel it holds the detector's no-tone level (HOLD), raises TONE_REQ and waits for a second STROBE, which tells it that the tester's tone is present; a tone may take up to 1 us to arrive, and no second strobe within 2048 cycles fails the channel. Six cycles later it samples WIN_OK, latches PASS (all four channels in the window) and raises DONE. Reset or TEST_EN low clears every output.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit a block; `mesrx_channel.spice` is the top |
+| `benches/` | ngspice decks, and deck templates run by the measurement code |
+| `rtl/` | the sequencer and its d_cosim wrapper |
+| `mesrx/` | Python measurement code (homodyne gain, phase fit, compression, headroom) |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review table and the design notes |
