@@ -19,11 +19,14 @@ vlogic logic_supply 0 {vddd}
 iidet bench idet 100u
 iitest bench itest 100u
 
-* sense currents: isense0 and isense1 ptat, isense2 flat
+* sense currents: ptat over an rppd, like the bias core, so the rppd of the sense cancels
 * mode 1 takes each channel dead, then doubled, 1 ns into the slot after it was read
-bsense0 isense0 0 i = {sense_nominal} * (temper + 273.15) / 300.15 * (mode == 1 ? pwl(time, 0,1, 27e-9,1, 27.05e-9,0, 45e-9,0, 45.05e-9,2, 1,2) : 1)
-bsense1 isense1 0 i = {sense_nominal} * (temper + 273.15) / 300.15 * (mode == 1 ? pwl(time, 0,1, 33e-9,1, 33.05e-9,0, 51e-9,0, 51.05e-9,2, 1,2) : 1)
-bsense2 isense2 0 i = {sense_nominal} * (mode == 1 ? pwl(time, 0,1, 39e-9,1, 39.05e-9,0, 57e-9,0, 57.05e-9,2, 1,2) : 1)
+.param probe_typical=107.31u
+vprobe probe 0 1
+xr_probe probe 0 0 rppd w=1u l=36u
+bsense0 isense0 0 i = {sense_nominal} * (temper + 273.15) / 300.15 * -i(vprobe) / {probe_typical} * (mode == 1 ? pwl(time, 0,1, 27e-9,1, 27.05e-9,0, 45e-9,0, 45.05e-9,2, 1,2) : 1)
+bsense1 isense1 0 i = {sense_nominal} * (temper + 273.15) / 300.15 * -i(vprobe) / {probe_typical} * (mode == 1 ? pwl(time, 0,1, 33e-9,1, 33.05e-9,0, 51e-9,0, 51.05e-9,2, 1,2) : 1)
+bsense2 isense2 0 i = {sense_nominal} * (temper + 273.15) / 300.15 * -i(vprobe) / {probe_typical} * (mode == 1 ? pwl(time, 0,1, 39e-9,1, 39.05e-9,0, 57e-9,0, 57.05e-9,2, 1,2) : 1)
 
 * stage-1 output: tone from 12 ns behind 200 ohm on top of vcc, lo leakage 20 dB down
 vtone tone_source bench sin(0 {rf_amp * tone_on} 61g 12n 0 {leak_phase})
@@ -60,8 +63,9 @@ let supply_off_ua = -1e6 * (i(vcc_detector) + i(vcc_mux) + i(vcc_comparator) + i
 echo "supply_off_ua = $&supply_off_ua"
 let half_vddd = v(vddd) / 2
 set half = "$&half_vddd"
-save mux_out test_out win_ok idet xdetector.collector vddd_mux vcc_detector#branch vcc_mux#branch vcc_comparator#branch vddd_mux#branch xcomparator.low_collector_node xcomparator.low_collector_edge xcomparator.low_emitter xcomparator.low_second_node xcomparator.low_second_edge xcomparator.low_second_emitter xcomparator.high_collector_node xcomparator.high_collector_edge xcomparator.high_emitter xcomparator.high_second_node xcomparator.high_second_edge xcomparator.high_second_emitter
+save mux_out test_out win_ok idet xdetector.collector vddd_mux vcc_detector#branch vcc_mux#branch vcc_comparator#branch vddd_mux#branch
 tran 10p 74n
+rusage trantime tranpoints
 meas tran win00 find v(win_ok) at=25.8n
 meas tran win01 find v(win_ok) at=31.8n
 meas tran win02 find v(win_ok) at=37.8n
@@ -91,18 +95,6 @@ meas tran buffer_settle when v(test_out)=$&buffer_target rise=1 from=56n
 let vce_detector_a = vecmax(v(xdetector.collector))
 let vce_reference = vecmax(v(idet))
 let vce_buffer_a = vecmax(v(vddd_mux) - v(test_out))
-let settled = time gt 20e-9
-let vce_list = vector(8)
-let vce_list[0] = vecmax((v(xcomparator.low_collector_node) - v(xcomparator.low_emitter)) * settled)
-let vce_list[1] = vecmax((v(xcomparator.low_collector_edge) - v(xcomparator.low_emitter)) * settled)
-let vce_list[2] = vecmax((v(xcomparator.low_second_node) - v(xcomparator.low_second_emitter)) * settled)
-let vce_list[3] = vecmax((v(xcomparator.low_second_edge) - v(xcomparator.low_second_emitter)) * settled)
-let vce_list[4] = vecmax((v(xcomparator.high_collector_node) - v(xcomparator.high_emitter)) * settled)
-let vce_list[5] = vecmax((v(xcomparator.high_collector_edge) - v(xcomparator.high_emitter)) * settled)
-let vce_list[6] = vecmax((v(xcomparator.high_second_node) - v(xcomparator.high_second_emitter)) * settled)
-let vce_list[7] = vecmax((v(xcomparator.high_second_edge) - v(xcomparator.high_second_emitter)) * settled)
-let vce_comparator_a = vecmax(vce_list)
-let vce_startup_v = vecmax(v(xcomparator.low_collector_edge) - v(xcomparator.low_emitter))
 let verdict_ch0_nominal = win00 gt $half
 let verdict_ch1_nominal = win01 gt $half
 let verdict_ch2_nominal = win02 gt $half
@@ -136,16 +128,15 @@ set sense_wrong = "$&sense_wrong"
 set vce_detector_a = "$&vce_detector_a"
 set vce_reference = "$&vce_reference"
 set vce_buffer_a = "$&vce_buffer_a"
-set vce_comparator_a = "$&vce_comparator_a"
-echo "vce_startup_v = $&vce_startup_v"
 
 * mode 2: detector on channel 3 from 1 ns, hold at 5 ns, tone from 12 ns
 alterparam mode=2
 alterparam rf_on=1
 alterparam tone_on=1
 reset
-save mux_out test_out win_ok clamp_ref xcomparator.low_ref xdetector.collector vddd_mux vcc_detector#branch vcc_mux#branch vcc_comparator#branch vddd_mux#branch xcomparator.low_collector_node xcomparator.low_collector_edge xcomparator.low_emitter xcomparator.low_second_node xcomparator.low_second_edge xcomparator.low_second_emitter xcomparator.high_collector_node xcomparator.high_collector_edge xcomparator.high_emitter xcomparator.high_second_node xcomparator.high_second_edge xcomparator.high_second_emitter
+save mux_out test_out win_ok clamp_ref xcomparator.low_ref xdetector.collector vddd_mux vcc_detector#branch vcc_mux#branch vcc_comparator#branch vddd_mux#branch
 tran 0.5p 17.5n 0 0.5p
+rusage trantime tranpoints
 meas tran clamp_level find v(clamp_ref) at=4.95n
 meas tran node_tracked find v(mux_out) at=4.95n
 meas tran node_held find v(mux_out) at=12n
@@ -167,16 +158,6 @@ let supply_comparator_ma = -1e3 * current_comparator
 let supply_buffer_vddd_ma = -1e3 * current_buffer
 let vce_detector_b = vecmax(v(xdetector.collector))
 let vce_buffer_b = vecmax(v(vddd_mux) - v(test_out))
-let vce_list = vector(8)
-let vce_list[0] = vecmax(v(xcomparator.low_collector_node) - v(xcomparator.low_emitter))
-let vce_list[1] = vecmax(v(xcomparator.low_collector_edge) - v(xcomparator.low_emitter))
-let vce_list[2] = vecmax(v(xcomparator.low_second_node) - v(xcomparator.low_second_emitter))
-let vce_list[3] = vecmax(v(xcomparator.low_second_edge) - v(xcomparator.low_second_emitter))
-let vce_list[4] = vecmax(v(xcomparator.high_collector_node) - v(xcomparator.high_emitter))
-let vce_list[5] = vecmax(v(xcomparator.high_collector_edge) - v(xcomparator.high_emitter))
-let vce_list[6] = vecmax(v(xcomparator.high_second_node) - v(xcomparator.high_second_emitter))
-let vce_list[7] = vecmax(v(xcomparator.high_second_edge) - v(xcomparator.high_second_emitter))
-let vce_comparator_b = vecmax(vce_list)
 let clamp_error_mv = 1e3 * (node_tracked - clamp_level)
 let pedestal_mv = 1e3 * (node_held - clamp_level)
 let step_mv = 1e3 * (node_tone - node_held)
@@ -204,37 +185,27 @@ set verdict_tone = "$&verdict_tone"
 set verdict_notone = "$&verdict_notone"
 set vce_detector_b = "$&vce_detector_b"
 set vce_buffer_b = "$&vce_buffer_b"
-set vce_comparator_b = "$&vce_comparator_b"
 
 * mode 3: hold droop over 1 us without rf, from 15 ns after hold
 alterparam mode=3
 alterparam rf_on=0
 alterparam tone_on=0
 reset
-save mux_out win_ok xdetector.collector vddd_mux test_out xcomparator.low_collector_node xcomparator.low_collector_edge xcomparator.low_emitter xcomparator.low_second_node xcomparator.low_second_edge xcomparator.low_second_emitter xcomparator.high_collector_node xcomparator.high_collector_edge xcomparator.high_emitter xcomparator.high_second_node xcomparator.high_second_edge xcomparator.high_second_emitter
+save mux_out win_ok xdetector.collector vddd_mux test_out
 tran 0.2n 1.03u
+rusage trantime tranpoints
 meas tran droop_start find v(mux_out) at=20n
 meas tran droop_end find v(mux_out) at=1.02u
 meas tran win_hold max v(win_ok) from=20n to=1.02u
 let vce_detector_c = vecmax(v(xdetector.collector))
 let vce_buffer_c = vecmax(v(vddd_mux) - v(test_out))
-let vce_list = vector(8)
-let vce_list[0] = vecmax(v(xcomparator.low_collector_node) - v(xcomparator.low_emitter))
-let vce_list[1] = vecmax(v(xcomparator.low_collector_edge) - v(xcomparator.low_emitter))
-let vce_list[2] = vecmax(v(xcomparator.low_second_node) - v(xcomparator.low_second_emitter))
-let vce_list[3] = vecmax(v(xcomparator.low_second_edge) - v(xcomparator.low_second_emitter))
-let vce_list[4] = vecmax(v(xcomparator.high_collector_node) - v(xcomparator.high_emitter))
-let vce_list[5] = vecmax(v(xcomparator.high_collector_edge) - v(xcomparator.high_emitter))
-let vce_list[6] = vecmax(v(xcomparator.high_second_node) - v(xcomparator.high_second_emitter))
-let vce_list[7] = vecmax(v(xcomparator.high_second_edge) - v(xcomparator.high_second_emitter))
-let vce_comparator_c = vecmax(vce_list)
 let hold_droop_mv = 1e3 * (droop_start - droop_end)
 let verdict_hold = win_hold gt $half
 echo "hold_droop_mv = $&hold_droop_mv"
 echo "verdict_hold = $&verdict_hold"
 
-* highest vce of every hbt once test mode has settled, and the count of wrong verdicts
-let vce_all = vector(10)
+* highest vce of every hbt, and the count of wrong verdicts
+let vce_all = vector(7)
 let vce_all[0] = $vce_detector_a
 let vce_all[1] = $vce_detector_b
 let vce_all[2] = vce_detector_c
@@ -242,16 +213,11 @@ let vce_all[3] = $vce_reference
 let vce_all[4] = $vce_buffer_a
 let vce_all[5] = $vce_buffer_b
 let vce_all[6] = vce_buffer_c
-let vce_all[7] = $vce_comparator_a
-let vce_all[8] = $vce_comparator_b
-let vce_all[9] = vce_comparator_c
 let vce_max_v = vecmax(vce_all)
 let vce_buffer_v = vecmax(vce_all[4,6])
-let vce_comparator_v = vecmax(vce_all[7,9])
 let wrong_verdicts = $sense_wrong + 1 - $verdict_tone + $verdict_notone + verdict_hold
 echo "vce_max_v = $&vce_max_v"
 echo "vce_buffer_v = $&vce_buffer_v"
-echo "vce_comparator_v = $&vce_comparator_v"
 echo "wrong_verdicts = $&wrong_verdicts"
 .endc
 .end

@@ -101,11 +101,51 @@ Too much LO drove Q3 into saturation
 Headroom
 --------
 
+LO buffer at the limit
+   In the first signoff run the LO buffer's pair reached 1.497 V VCE at
+   fast_hot, 3 mV under the limit; it is met, with no margin to spare.
+
 IF followers near breakdown at 1.98 V
    With the load drop growing with VCC, an IF follower's VCE is the load drop
    plus a VBE plus the swing, and the headroom bench gave 1.488 V at
    fast_cold, with 12 mV to spare. A shared 50 ohm collector resistor drops
    0.15 V at the followers' 3 mA, which the low-supply corners can spare.
+
+Test block
+----------
+
+HV PMOS comparators too slow
+   The first comparators had HV PMOS inputs at a gm/Id of 4 to 7, so a 10 mV
+   overdrive took over 6 ns. The inputs became npn pairs behind matched PMOS
+   followers.
+
+Held level disturbed when channel 3 connected
+   Charge left on the comparator node by the previous channel passed through
+   the hold capacitor, and the detector output relaxed with a 13 ns time
+   constant. Channel 3 now tracks on its own string and joins the held node
+   only after hold.
+
+Level shifter outputs overlapped
+   At slow_hot the level-shifted selects overlapped for about 2 ns and turned
+   on every mux channel at once. Each complement is taken from the buffered
+   output.
+
+A doubled sense read inside the window
+   At 1.62 V a doubled sense saturated the comparator inputs and read inside
+   the window. The collector drops were rebalanced.
+
+Detector step overshoots the window at fast_cold
+   The lean test block's detector has more gain than the window is wide. At
+   fast_cold the detector bench measured a 485 mV step at the worst phase, the
+   comparator node passed the window's high edge, and the tone read as out of
+   window. The step needs a clamp or less gain at the fast corners; the row
+   stays pending until then.
+
+Held level droops
+   The lean test block's held level moved 3.8 to 10.9 mV over 1 us with no
+   LO or RF (detector bench, all corners), against the project's 3 mV row.
+   The first test block held within 0.12 mV in its block bench, so the leakage
+   path added by the lean redesign is the cause to find; the row stays pending.
 
 Logic and co-simulation
 -----------------------
@@ -145,6 +185,14 @@ Test block cost
    about two hours. The test block was redrawn with resistor-load level
    shifters, a tree of pass switches and MOS copies merged with ``m``, at about
    50 devices.
+
+Cost of a time point
+   With the lean test block, ngspice took 147.6 s of CPU for 26266 time points
+   (91349 iterations) of the homodyne bench at tt, 5.6 ms a time point, run
+   with ``rusage all`` on a copy of the bench while eight other simulations
+   shared the machine's eight cores. The plan had budgeted 1.5 ms. The 95 ns
+   selftest bench costs about 20 CPU minutes a corner and is the longest run of
+   CI.
 
 VBIC junction voltages understate VCE
    The kit's VBIC reports vbe and vbc at the internal junctions, which at 1 mA

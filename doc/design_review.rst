@@ -41,7 +41,9 @@ specification by ``signoff run``.
      - serious
      - The detector is judged against its own held no-tone level. Matched
        HBTs are separate instances.
-     - comparator_verdict_mismatch (10 seeds), detector bench
+     - comparator_verdict_mismatch (10 seeds), detector bench; the verdict
+       with the tone is still wrong at fast_cold, where the step overshoots
+       the window (pending)
    * - 4
      - A tap of a few fF leaves 8 to 11 mV at the detector base at slow_hot,
        too little for a 20 mV step.
@@ -78,7 +80,8 @@ specification by ``signoff run``.
      - Single-instance IF followers alone give about 11 mV of 3-sigma offset.
      - moderate
      - Followers, pair and mirrors are built from separate instances.
-     - if_offset stretch row, 30 seeds
+     - if_offset stretch row, 30 seeds; missed at 3 sigma (-29.0 to 27.5
+       mV), listed in the pending list
    * - 10
      - The run-time budget left out the faults and the mismatch runs, and
        assumed 60 devices.
@@ -94,9 +97,10 @@ specification by ``signoff run``.
      - After TONE_REQ the sequencer waits for a second STROBE meaning the
        tone is present, then counts and samples; a missing strobe times out
        as a fail after 2048 cycles. The held level may droop at most 3 mV
-       over 1 us.
-     - selftest bench with the tone delayed; hold droop in the detector
-       bench
+       over 1 us (the project's row hold_droop). The lean test block droops
+       3.8 to 10.9 mV over 1 us, so that part is still open and pending.
+     - selftest bench with the tone 2.5 ns after TONE_REQ and the strobe
+       2 ns later; hold_droop row of the detector bench
    * - 12
      - The start-up row measured settling to the ramp's own final value, so a
        core that never starts settled at once on its leakage.
