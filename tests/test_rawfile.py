@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -5,7 +7,7 @@ import pytest
 
 from mesrx.rawfile import RawFileError, read_raw
 
-RC_STEP = Path(__file__).parent / "cases" / "rc_step.raw"
+RC_DECK = Path(__file__).parent / "cases" / "rc_step.sp"
 TAU = 1e3 * 10e-12
 EDGE_START = 10e-9
 EDGE = 1e-9
@@ -19,15 +21,25 @@ def rc_response(t):
     return np.where(ramp <= 0, 0.0, np.where(ramp < EDGE, rising, settled))
 
 
-def copy_cut(tmp_path, keep):
-    content = RC_STEP.read_bytes()
+@pytest.fixture(scope="session")
+def rc_step(tmp_path_factory):
+    """The raw file that ngspice writes from rc_step.sp."""
+    folder = tmp_path_factory.mktemp("rc_step")
+    shutil.copy(RC_DECK, folder)
+    subprocess.run(["ngspice", "-b", RC_DECK.name], cwd=folder, check=True,
+                   stdin=subprocess.DEVNULL, capture_output=True)
+    return folder / "rc_step.raw"
+
+
+def copy_cut(rc_step, tmp_path, keep):
+    content = rc_step.read_bytes()
     cut = tmp_path / "cut.raw"
     cut.write_bytes(content[:keep(len(content))])
     return cut
 
 
-def test_reads_the_rc_step():
-    record = read_raw(RC_STEP, ["v(in)", "out"])
+def test_reads_the_rc_step(rc_step):
+    record = read_raw(rc_step, ["v(in)", "out"])
     assert set(record) == {"time", "v(in)", "out"}
     assert record["time"][0] == 0 and record["time"][-1] == pytest.approx(100e-9)
     assert np.all(np.diff(record["time"]) > 0)
@@ -36,14 +48,14 @@ def test_reads_the_rc_step():
 
 
 @pytest.mark.parametrize("keep", [lambda n: n - 24, lambda n: n - 5, lambda n: n // 2, lambda n: 150])
-def test_truncated_file(tmp_path, keep):
+def test_truncated_file(rc_step, tmp_path, keep):
     with pytest.raises(RawFileError, match="cut.raw"):
-        read_raw(copy_cut(tmp_path, keep), ["out"])
+        read_raw(copy_cut(rc_step, tmp_path, keep), ["out"])
 
 
 @pytest.mark.parametrize("change, message", [(1, "truncated"), (-1, "beyond the points")])
-def test_header_point_count_wrong(tmp_path, change, message):
-    content = RC_STEP.read_bytes()
+def test_header_point_count_wrong(rc_step, tmp_path, change, message):
+    content = rc_step.read_bytes()
     points = int(content.split(b"No. Points: ")[1].split(b"\n")[0])
     edited = tmp_path / "edited.raw"
     edited.write_bytes(content.replace(f"No. Points: {points}".encode(), f"No. Points: {points + change}".encode()))
@@ -63,6 +75,6 @@ def test_missing_file(tmp_path):
         read_raw(tmp_path / "absent.raw", ["out"])
 
 
-def test_missing_vector():
+def test_missing_vector(rc_step):
     with pytest.raises(RawFileError, match="no vector ifp"):
-        read_raw(RC_STEP, ["out", "ifp"])
+        read_raw(rc_step, ["out", "ifp"])

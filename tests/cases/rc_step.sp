@@ -1,5 +1,5 @@
 rc step response for the raw file reader tests
-* generates rc_step.raw when run here with ngspice -b rc_step.sp
+* generates rc_step.raw for the raw file reader tests, which run it with ngspice -b rc_step.sp
 
 * 1 V step with a 1 ns edge into 1 kohm and 10 pF
 vin in 0 pulse(0 1 10n 1n 1n 1 2)
