@@ -2,15 +2,17 @@ mesrx headroom and breakdown
 .include @HEADER@
 .include @NETLIST@
 .include @TOP@
-.param flo=61e9 prf_dbm=-25
+.param flo=@FLO@ prf_dbm=-19
 .param vav={sqrt(2*50*1e-3*pow(10,prf_dbm/10))}
 
 * supplies
 vcc vcc 0 {vdd}
 vlogic vddd 0 {vddd}
 
-* rf tone throughout
-brf rfsrc 0 v={2*vav}*cos(2*pi*flo*time)
+* rf at the top of the compression sweep, phase stepped in quarter turns every 1.5 ns
+vcosine cw 0 pwl(0 1 1.5n 1 1.52n 0 3n 0 3.02n -1 4.5n -1 4.52n 0)
+vsine sw 0 pwl(0 0 1.5n 0 1.52n 1 3n 1 3.02n 0 4.5n 0 4.52n -1)
+brf rfsrc 0 v={2*vav}*(v(cw)*cos(2*pi*flo*time)+v(sw)*sin(2*pi*flo*time))
 rrf rfsrc rfin 50
 
 * lo, 0 dBm available into 50 ohm a side
@@ -19,10 +21,10 @@ vlon lons 0 sin(0 0.632 {flo} 0 0 270)
 rlop lops lo_inp 50
 rlon lons lo_inn 50
 
-* receive until 4 ns, then test mode through channels 0 to 3
-vten tens 0 pwl(0 0 4n 0 4.05n {vddd})
-vsel0 sel0s 0 pwl(0 0 6.5n 0 6.55n {vddd} 9n {vddd} 9.05n 0 11.5n 0 11.55n {vddd})
-vsel1 sel1s 0 pwl(0 0 9n 0 9.05n {vddd})
+* receive until 6 ns, then test mode through channels 0 to 3, 2 ns each
+vten tens 0 pwl(0 0 6n 0 6.05n {vddd})
+vsel0 sel0s 0 pwl(0 0 8n 0 8.05n {vddd} 10n {vddd} 10.05n 0 12n 0 12.05n {vddd})
+vsel1 sel1s 0 pwl(0 0 10n 0 10.05n {vddd})
 vhold holds 0 0
 rten tens test_en 50
 rsel0 sel0s sel0 50
@@ -40,7 +42,7 @@ xdut rfin lo_inp lo_inn ifp ifn test_out test_en sel0 sel1 hold win_ok vcc vddd 
 .control
 set num_threads=1
 save @SAVE@
-tran 0.5p 14n 0 0.5p
+tran 1p 14n 0 1p
 write @RAW@
 .endc
 .end

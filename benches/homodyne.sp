@@ -37,7 +37,7 @@ xdut rfin lo_inp lo_inn ifp ifn test_out test_en sel0 sel1 hold win_ok vcc vddd 
 .control
 set num_threads=1
 save v(ifp) v(ifn)
-tran 0.5p 13.12n 0 0.5p
+tran 1p 13.12n 0 1p
 write homodyne.raw v(ifp) v(ifn)
 .endc
 .end

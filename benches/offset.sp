@@ -33,7 +33,7 @@ xdut rfin lo_inp lo_inn ifp ifn test_out test_en sel0 sel1 hold win_ok vcc vddd 
 .control
 set num_threads=1
 save v(ifp) v(ifn)
-tran 0.5p 4n 0 0.5p
+tran 1p 4n 0 1p
 let vd = (v(ifp)-v(ifn))*1e3
 meas tran offset avg vd from=3n to=4n
 echo "if_offset_mv = $&offset"

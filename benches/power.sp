@@ -36,7 +36,7 @@ xdut rfin lo_inp lo_inn ifp ifn test_out test_en sel0 sel1 hold win_ok vcc vddd 
 .control
 set num_threads=1
 save vcc#branch vlogic#branch v(vcc) v(vddd)
-tran 0.5p 4n 0 0.5p
+tran 1p 4n 0 1p
 let itotal = -(vcc#branch+vlogic#branch)*1e3
 let ptotal = -(vcc#branch*v(vcc)+vlogic#branch*v(vddd))*1e3
 meas tran idle_current_ma avg itotal from=1n to=2n

@@ -47,7 +47,7 @@ xdut rfin lo_inp lo_inn ifp ifn test_out test_en sel0 sel1 hold win_ok vcc vddd 
 .control
 set num_threads=1
 save v(vddd) v(pass) v(done) v(tone_req) v(win_ok) v(xdut.mux_out)
-tran 0.5p 95n 0 0.5p
+tran 1p 95n 0 1p
 let half = v(vddd)[0] / 2
 meas tran tone_req_ns when v(tone_req)=$&half rise=1
 meas tran pass_tone_v find v(pass) at=48n

@@ -20,13 +20,15 @@ iidet bench idet 100u
 iitest bench itest 100u
 
 * sense currents: ptat over an rppd, like the bias core, so the rppd of the sense cancels
+* channel 2 takes a level, made here from its current in the load sense's own 15 kohm
 * mode 1 takes each channel dead, then doubled, 1 ns into the slot after it was read
 .param probe_typical=107.31u
 vprobe probe 0 1
 xr_probe probe 0 0 rppd w=1u l=36u
 bsense0 isense0 0 i = {sense_nominal} * (temper + 273.15) / 300.15 * -i(vprobe) / {probe_typical} * (mode == 1 ? pwl(time, 0,1, 27e-9,1, 27.05e-9,0, 45e-9,0, 45.05e-9,2, 1,2) : 1)
 bsense1 isense1 0 i = {sense_nominal} * (temper + 273.15) / 300.15 * -i(vprobe) / {probe_typical} * (mode == 1 ? pwl(time, 0,1, 33e-9,1, 33.05e-9,0, 51e-9,0, 51.05e-9,2, 1,2) : 1)
-bsense2 isense2 0 i = {sense_nominal} * (temper + 273.15) / 300.15 * -i(vprobe) / {probe_typical} * (mode == 1 ? pwl(time, 0,1, 39e-9,1, 39.05e-9,0, 57e-9,0, 57.05e-9,2, 1,2) : 1)
+bsense2 0 sense2 i = {sense_nominal} * (temper + 273.15) / 300.15 * -i(vprobe) / {probe_typical} * (mode == 1 ? pwl(time, 0,1, 39e-9,1, 39.05e-9,0, 57e-9,0, 57.05e-9,2, 1,2) : 1)
+xr_sense2 sense2 0 0 rppd w=1u l=57u
 
 * stage-1 output: tone from 12 ns behind 200 ohm on top of vcc, lo leakage 20 dB down
 vtone tone_source bench sin(0 {rf_amp * tone_on} 61g 12n 0 {leak_phase})
@@ -47,8 +49,8 @@ rhold hold_drive hold 50
 
 * cells
 xdetector vcc_detector vddd 0 rf1 idet hold clamp_ref held detector
-xmux vcc_mux vddd_mux 0 isense0 isense1 isense2 held itest test_en sel0 sel1 hold ibias mux_out test_out analog_mux
-xcomparator vcc_comparator vddd 0 mux_out test_en ibias clamp_ref win_ok window_comparator
+xmux vcc_mux vddd_mux 0 isense0 isense1 sense2 held itest test_en sel0 sel1 hold ibias mux_out test_out analog_mux
+xcomparator vcc_comparator vddd 0 mux_out test_en ibias clamp_ref pbias win_ok window_comparator
 
 * loads
 ctest_out test_out 0 10p

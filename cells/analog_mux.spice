@@ -1,4 +1,4 @@
-.subckt analog_mux vcc vddd gnd isense0 isense1 isense2 held itest test_en sel0 sel1 hold ibias mux_out test_out
+.subckt analog_mux vcc vddd gnd isense0 isense1 sense2 held itest test_en sel0 sel1 hold ibias mux_out test_out
 
 * switched supply
 * every level shifter, the tracking string and the test buffer hang on it, so receive mode draws no static current
@@ -35,12 +35,8 @@ xr_sense0 sense0 gnd gnd rppd w=1u l=28.9u
 xm_sense1_diode isense1 isense1 vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xm_sense1_out sense1 isense1 vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xr_sense1 sense1 gnd gnd rppd w=1u l=28.9u
-xm_sense2_diode isense2 isense2 vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xm_sense2_out sense2 isense2 vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xr_sense2 sense2 gnd gnd rppd w=1u l=28.9u
 xw_sense0 sense0 gnd cparasitic c=5f
 xw_sense1 sense1 gnd cparasitic c=5f
-xw_sense2 sense2 gnd cparasitic c=5f
 
 * detector leg: the tracking level until hold, then the held node
 * the node waits near the clamp level, so joining moves little charge onto the held node

@@ -46,19 +46,26 @@ xmfeed_sink feed_gate difference gnd gnd sg13_hv_nmos w=5u l=2u ng=1 ad=2p as=2p
 xmfeed_diode feed_gate feed_gate vcc vcc sg13_hv_pmos w=25u l=0.5u ng=1 ad=10p as=10p pd=50.8u ps=50.8u
 
 * cascode level
+* The offset over vbe is r_top times vbe/r_bottom plus a ptat pull, a ratio of
+* resistors with no difference of two large currents in it, so mismatch moves it
+* only through one vbe and the pull's mirror.
 xmcascode_feed vcas feed_gate vcc vcc sg13_hv_pmos w=25u l=0.5u ng=1 m=28 ad=10p as=10p pd=50.8u ps=50.8u $ 350 ua holds the droop under 10 mv at 50 ua
 xrcascode_collector vcas cascode_collector gnd rppd w=2u l=8u $ keeps vce under 1.5 v at slow_cold
 xqcascode cascode_collector cascode_base gnd gnd npn13G2 Nx=2 $ two emitters halve the ohmic droop
-xrcascode vcas cascode_base gnd rppd w=1u l=51.65u $ 0.6 v over vbe at 1 ma an emitter
-xmcascode_flat cascode_base difference gnd gnd sg13_hv_nmos w=5u l=2u ng=1 m=4 ad=2p as=2p pd=10.8u ps=10.8u $ 50 ua swamps the shunt base current
+xrcascode_top vcas cascode_base gnd rppd w=1u l=57.9u $ 15 kohm carries vbe/r plus the ptat pull, 0.72 v
+xrcascode_bottom cascode_base gnd gnd rppd w=1u l=112u $ 30 ua of vbe/r, 60% of the top current, cancels the ptat slope
+xmcascode_pulla cascode_base ptat_sink gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u $ 10 ua ptat each
+xmcascode_pullb cascode_base ptat_sink gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u
 xccascode vcas gnd cap_cmim w=36u l=36u
 
 * switch level
 xmswitch_feed vbsw feed_gate vcc vcc sg13_hv_pmos w=25u l=0.5u ng=1 m=11 ad=10p as=10p pd=50.8u ps=50.8u $ 137 ua for 20 ua of load
 xrswitch_collector vbsw switch_collector gnd rppd w=2u l=16u
 xqswitch switch_collector switch_base gnd gnd npn13G2 Nx=2
-xrswitch vbsw switch_base gnd rppd w=1u l=60.8u $ 0.5 v over vbe at 0.75 ma an emitter
-xmswitch_flat switch_base difference gnd gnd sg13_hv_nmos w=5u l=2u ng=1 m=3 ad=2p as=2p pd=10.8u ps=10.8u
+xrswitch_top vbsw switch_base gnd rppd w=1u l=48.5u $ 12.6 kohm, 0.59 v over the shunt vbe
+xrswitch_bottom switch_base gnd gnd rppd w=1u l=110.5u $ 30 ua of vbe/r
+xmswitch_pulla switch_base ptat_sink gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u $ 10 ua ptat each
+xmswitch_pullb switch_base ptat_sink gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u
 xcswitch vbsw gnd cap_cmim w=36u l=36u
 
 * ptat outputs

@@ -1,4 +1,4 @@
-.subckt window_comparator vcc vddd gnd mux_out test_en ibias clamp_ref win_ok
+.subckt window_comparator vcc vddd gnd mux_out test_en ibias clamp_ref pbias win_ok
 
 * window divider
 xr_divider_top vcc high_ref gnd rppd w=1u l=82.9u    $ always on, so the clamp level never moves the detector output

@@ -41,39 +41,48 @@ def main(argv=None):
         description="Peak VCE and least VCB of every npn13G2 of the channel over windows of a transient.",
     )
     parser.add_argument("--deck", default="benches/headroom.sp", help="deck template")
-    parser.add_argument("--cells", default="cells", help="folder of the cell files")
-    parser.add_argument("--top", default="mesrx_channel")
+    parser.add_argument("--top", default="cells/mesrx_channel.spice", help="file of the top subcircuit")
+    parser.add_argument("--top-cell", default="mesrx_channel")
     parser.add_argument("--instance", default="xdut")
+    parser.add_argument("--flo", nargs="+", type=float, required=True, help="lo frequencies, one run each, in Hz")
     parser.add_argument("--window", nargs=3, action="append", metavar=("NAME", "BEGIN", "END"), required=True,
                         help="a named time window, in s; give one for each mode")
     args = parser.parse_args(argv)
 
     folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    top = Path(args.top).resolve()
+    results = {name: [] for name, _, _ in args.window}
     try:
-        terminals = hbt_terminals(args.cells, args.top, args.instance, TOP_NETS)
+        # the simulated netlist, extracted cells included, names the devices and their nets
+        terminals = hbt_terminals([netlist, top], args.top_cell, args.instance, TOP_NETS)
         nets = sorted({n for _, *three in terminals for n in three if n != "0"})
         spiceinit(folder)
-        deck = fill(args.deck, {
-            "HEADER": os.environ["SIGNOFF_HEADER"],
-            "NETLIST": os.environ["SIGNOFF_NETLIST"],
-            "TOP": Path(args.cells).resolve() / f"{args.top}.spice",
-            "SAVE": save_list(nets),
-            "RAW": "headroom.raw",
-        })
-        run(deck, folder, "headroom")
-        record = read_raw(folder / "headroom.raw", nets)
-        results = {name: extremes(record, terminals, float(begin), float(end)) for name, begin, end in args.window}
+        for flo in args.flo:
+            tag = f"{flo / 1e9:g}ghz"
+            deck = fill(args.deck, {
+                "HEADER": os.environ["SIGNOFF_HEADER"],
+                "NETLIST": netlist,
+                "TOP": top,
+                "FLO": f"{flo:g}",
+                "SAVE": save_list(nets),
+                "RAW": f"headroom_{tag}.raw",
+            })
+            run(deck, folder, f"headroom_{tag}")
+            record = read_raw(folder / f"headroom_{tag}.raw", nets)
+            for name, begin, end in args.window:
+                results[name] += [(tag, *row) for row in extremes(record, terminals, float(begin), float(end))]
     except (NetlistError, RawFileError, SimulationError, ValueError, KeyError) as error:
         sys.exit(f"headroom: {error}")
 
     print(f"hbt_count = {len(terminals)}")
     worst_vce, worst_vcb = [], []
     for name, rows in results.items():
-        path, vce, _ = max(rows, key=lambda row: row[1])
-        low_path, _, vcb = min(rows, key=lambda row: row[2])
+        tag, path, vce, _ = max(rows, key=lambda row: row[2])
+        low_tag, low_path, _, vcb = min(rows, key=lambda row: row[3])
         print(f"vce_max_{name}_v = {vce:.4f}")
         print(f"vcb_min_{name}_v = {vcb:.4f}")
-        print(f"# {name}: highest vce at {path}, least vcb at {low_path}")
+        print(f"# {name}: highest vce at {path} with the lo at {tag}, least vcb at {low_path} with the lo at {low_tag}")
         worst_vce.append(vce)
         worst_vcb.append(vcb)
     print(f"vce_max_v = {max(worst_vce):.4f}")

@@ -75,12 +75,13 @@ def ground(name):
     return "0" if name in ("0", "gnd") else name
 
 
-def hbt_terminals(cell_dir, top, instance, nets):
-    """Collector, base and emitter nets of every npn13G2 below a top instance."""
-    paths = sorted(Path(cell_dir).glob("*.spice"))
+def hbt_terminals(paths, top, instance, nets):
+    """Collector, base and emitter nets of every npn13G2 below a top instance, from the given netlist files."""
+    paths = [Path(path) for path in paths]
     if not paths:
-        raise NetlistError(f"no cell files in {cell_dir}")
+        raise NetlistError("no netlist files given")
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise NetlistError(f"netlist files missing: {missing}")
     cells = read_subcircuits(paths)
     return [(path, ground(c), ground(b), ground(e)) for path, (c, b, e, *_) in devices(cells, top, instance, nets)]
-
-

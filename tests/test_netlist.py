@@ -17,9 +17,8 @@ def test_flattened_names_follow_ngspice():
     }
 
 
-def test_terminals_map_ground(tmp_path):
-    (tmp_path / "amp.spice").write_text((CASES / "two_level.spice").read_text())
-    terminals = hbt_terminals(tmp_path, "amp", "xdut", ["rfin", "ifp", "vcc", "gnd"])
+def test_terminals_map_ground():
+    terminals = hbt_terminals([CASES / "two_level.spice"], "amp", "xdut", ["rfin", "ifp", "vcc", "gnd"])
     assert ("xdut.xqf", "vcc", "xdut.node", "ifp") in terminals
     assert len(terminals) == 3
 
@@ -32,6 +31,8 @@ def test_missing_subcircuit_and_port_count_fail():
         devices(cells, "amp", "xdut", ["rfin", "ifp"])
 
 
-def test_empty_folder_fails(tmp_path):
+def test_no_or_missing_netlist_fails(tmp_path):
     with pytest.raises(NetlistError):
-        hbt_terminals(tmp_path, "amp", "xdut", [])
+        hbt_terminals([], "amp", "xdut", [])
+    with pytest.raises(NetlistError):
+        hbt_terminals([tmp_path / "absent.spice"], "amp", "xdut", [])

@@ -1,0 +1,54 @@
+mesrx bias points with the lo off
+.include $ROOT/cells/mesrx_channel.spice
+
+* supplies
+vcc vcc 0 {vdd}
+vlogic vddd 0 {vddd}
+
+* rf and lo ports terminated, no drive
+rrf rfin 0 50
+rlop lo_inp 0 50
+rlon lo_inn 0 50
+
+* test mode off
+vtest testoff 0 0
+rten testoff test_en 50
+rsel0 testoff sel0 50
+rsel1 testoff sel1 50
+rhold testoff hold 50
+cwin win_ok 0 5f
+ctest test_out 0 10p
+
+* if load
+rload ifp ifn 1k
+cload ifp ifn 1p
+
+xdut rfin lo_inp lo_inn ifp ifn test_out test_en sel0 sel1 hold win_ok vcc vddd 0 mesrx_channel
+
+.control
+set num_threads=1
+op
+let load_drop = 1e3*(v(vcc) - (v(xdut.ifx) + v(xdut.ifxn))/2)
+let if_split = 1e3*(v(xdut.ifx) - v(xdut.ifxn))
+let q3_ma = 1e3*l.xdut.xle3.l1#branch
+let q1_ma = 1e3*l.xdut.xlna.xle.l1#branch
+let node_x = v(xdut.xmix.x)
+let q3_vce = v(xdut.xmix.x) - v(xdut.xmix.e3d)
+let pair_vcb = 1e3*((v(xdut.ifx) + v(xdut.ifxn))/2 - v(xdut.vbsw))
+let q1_vce = v(xdut.xlna.c1) - v(xdut.xlna.e1d)
+let q2_vce = v(xdut.rf1) - v(xdut.xlna.c1)
+let vcas = v(xdut.vcas)
+let vbsw = v(xdut.vbsw)
+echo "load_drop_mv = $&load_drop"
+echo "if_split_mv = $&if_split"
+echo "q3_current_ma = $&q3_ma"
+echo "q1_current_ma = $&q1_ma"
+echo "node_x_v = $&node_x"
+echo "q3_vce_v = $&q3_vce"
+echo "pair_vcb_mv = $&pair_vcb"
+echo "q1_vce_v = $&q1_vce"
+echo "q2_vce_v = $&q2_vce"
+echo "vcas_v = $&vcas"
+echo "vbsw_v = $&vbsw"
+.endc
+.end
