@@ -8,7 +8,7 @@ DEPS := build/python.stamp
 
 .PHONY: typ test pytest signoff cosim layout corners deps core model selftest sweeps clean
 
-typ: $(DEPS) $(COSIM)
+typ: $(DEPS) $(COSIM) $(LAYOUT)
 	signoff sim signoff/mesrx.toml homodyne sparam --corner tt -j 2
 
 test: pytest signoff
@@ -36,7 +36,7 @@ $(COSIM): rtl/selftest_cosim.sv rtl/selftest.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s selftest_cosim -o $@ rtl/selftest_cosim.sv rtl/selftest.sv
 
-corners: $(DEPS) $(COSIM)
+corners: $(DEPS) $(COSIM) $(LAYOUT)
 	signoff sim signoff/mesrx.toml homodyne sparam compression headroom detector offset -j $(JOBS)
 
 layout: $(LAYOUT)

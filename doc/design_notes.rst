@@ -1,14 +1,49 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first whole channel, with its
-cause and its fix. Figures marked *scratch run* come from decks outside the
-repository (the RF path with the real bias but without the test block, or with
-bench current sources in place of the bias block); every other figure names the
-bench of ``signoff/mesrx.toml`` that made it.
+Each entry is a failure met while designing the channel, with its cause and
+its fix. Figures marked *scratch run* come from decks outside the repository
+(copies of a bench with one thing changed, the RF path without the test block,
+or bench current sources in place of the bias block); every other figure names
+the bench of ``signoff/mesrx.toml`` or ``signoff/core.toml`` that made it.
 
 Bias and mirrors
 ----------------
+
+Bias ratios rested on single instances
+   Q3 against its reference, Q1 against its reference and the flat-current
+   split each compared one npn13G2 instance with one other, and the kit draws
+   every instance's area on its own (10% sigma). The load drop of the merged
+   stage spread from 277 to 467 mV at tt under 20 seeds. Q3 is now four
+   instances on one emitter resistor (18 ohm rsil, 50 mV, bypassed by 1 pF),
+   its reference two instances on 72 ohm each, and Q1 three instances on
+   8.3 ohm (bypassed by 2 pF) against a reference on 25 ohm. The bias bench
+   (lo off, 30 seeds) gives a load-drop sigma of 11.0, 7.8 and 9.3 mV at tt,
+   slow_cold and slow_hot, 3.4 to 3.7% of the mean. The worst seeds then gave
+   17.0 dB of conversion gain at slow_hot (seed 22) and an input P1dB of
+   -23.4 dBm at slow_cold and -24.2 dBm at fast_cold (seed 27), in scratch
+   copies of the homodyne and compression benches with that seed's mismatch.
+
+Level offsets were a difference of two currents
+   vcas and vbsw took their offset over a VBE from the flat current, which is
+   23.6 uA of PTAT less a copy of 20 uA of PTAT less VBE/R. A few percent of
+   mismatch in either large current moved the small difference by about 10%,
+   and the levels spread with 32 to 59 mV sigma. Each shunt regulator now
+   carries r_top times (VBE/r_bottom plus a 20 uA PTAT pull) in its top
+   resistor: a resistor ratio, the shunt device's own VBE and one NMOS mirror.
+   The bias bench (30 seeds) gives a vbsw sigma of 15, 12 and 19 mV and a vcas
+   sigma of 17, 12 and 18 mV at tt, slow_cold and slow_hot, and HBT mismatch
+   alone accounts for nearly all of it (scratch runs with one device family's
+   mismatch at a time, 12 seeds at tt). The flat current still biases the IF
+   followers, the detector and the test block, whose currents tolerate its
+   spread.
+
+New level regulators sat low
+   The first cut sized r_top for 0.5 and 0.6 V over the shunt VBE, but the
+   shunt devices run at about 33 uA an emitter, far below the pair's density,
+   so vbsw sat 120 mV below the old level and node X fell to 0.38 V at tt
+   (bias bench). r_top now gives 0.59 and 0.72 V, the old levels plus the
+   50 mV that Q1's emitter resistor takes.
 
 Stacked beta helper in the stage-1 mirror
    An emitter-follower beta helper on the stage-1 reference put the reference
@@ -105,6 +140,19 @@ LO buffer at the limit
    In the first signoff run the LO buffer's pair reached 1.497 V VCE at
    fast_hot, 3 mV under the limit; it is met, with no margin to spare.
 
+LO buffer overdrove the pair at 64 GHz
+   With the headroom bench at -19 dBm and the LO at 57, 61 and 64 GHz, the LO
+   buffer's xq7a reached 1.554 V at fast_hot with the LO at 64 GHz, where the
+   fast capacitors move its tank's peak. The pair bases saw 0.84 V peak to
+   peak against 0.4 V planned. The tail went from 2.5 to 2.1 mA, which gave
+   1.473 V.
+
+IF follower at the top of the compression sweep
+   At -19 dBm, fast_cold, LO at 57 GHz, the IF node dipped to 1.14 V and the
+   follower xq9a reached 1.551 V. The shared collector resistor went from 50
+   to 100 ohm, which gave 1.466 V. At 1.62 V the followers keep about 0.5 V of
+   VCE at the top of the IF swing.
+
 IF followers near breakdown at 1.98 V
    With the load drop growing with VCC, an IF follower's VCE is the load drop
    plus a VBE plus the swing, and the headroom bench gave 1.488 V at
@@ -146,6 +194,56 @@ Held level droops
    LO or RF (detector bench, all corners), against the project's 3 mV row.
    The first test block held within 0.12 mV in its block bench, so the leakage
    path added by the lean redesign is the cause to find; the row stays pending.
+
+Layout
+------
+
+The merged core is drawn by ``layout/merged_mixer.tcl`` from the kit's fixed
+npn13G2 and its KLayout PCells (``layout/devices.py``). Figures below come
+from ``signoff run signoff/core.toml`` and from ``signoff extract`` of the
+same layout.
+
+Emitter network loaded by the MIM plate
+   The bottom plate of xce3 puts about 11 fF from e3 to the substrate, and e3d
+   gains about 8 fF, across the 50 pH emitter coil. This raises Q3's
+   degeneration at 61 GHz. With only these loads added to the schematic, the
+   core bench fell from 13.46 to 12.67 dB at tt and from 15.10 to 14.17 dB at
+   fast_cold, and slow_hot did not move (scratch copies of core_homodyne). The
+   kit's cap_cmim model has no plate parasitic, so nothing is counted twice.
+   The channel keeps every gain row with the extracted core (22.1 dB at tt,
+   16.6 dB at slow_hot, homodyne bench), so the capacitor and the coil were
+   left as they are.
+
+X coupled to the pair bases
+   Base risers on Metal2 ran 0.25 um beside the drops of node X, and X carried
+   8.3 fF, 2.7 fF of it to bp and bn. The bases now go straight up to Metal3,
+   the drops are narrower and end higher above Q3's emitter pads, and bn
+   leaves on Metal4. X carries 6.96 fF, of which 3.80 fF is the npn13G2 cell's
+   own metal (the eight HBTs extracted alone) and about 3.2 fF the wiring,
+   against 3 fF estimated. Raising X from 3 to 7 fF in the schematic cost
+   0.05 dB at tt. The remaining imbalance (0.91 fF to bp, 0.75 fF to bn) gives
+   about 1.4 mV of IF offset at tt that the schematic does not show.
+
+Taps on the HBT rings
+   Contacts drawn on the npn13G2 rings failed Cnt.c and npnG2.e (contact
+   within 0.27 um of TRANS). The substrate taps are separate strips outside
+   the rings.
+
+MIM top plate inset
+   The PCell insets TopMetal1 by a size-dependent amount (0.4 um on the 26 um
+   capacitor, none on the 10 um one). Pins on the plate failed Pin.g and
+   straps failed TM1.a. Straps now reach 2 um inside the plate, and pins sit
+   on Metal6 drawn in the top cell.
+
+Ground only through the substrate
+   The right tap rail reached the gnd port only through the substrate, which
+   LVS refuses. A Metal5 band under the IF capacitors and a Metal1 line under
+   the emitter row join the rails.
+
+Segment lengths off the grid
+   Tcl integer division cut 57/2 to 28 um, which LVS caught on xrref. Lengths
+   are computed in floating point and rounded to the 5 nm grid, because 170/6
+   gave off-grid EXTBlock and PolyRes shapes.
 
 Logic and co-simulation
 -----------------------

@@ -2,11 +2,15 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by working concrete
-cases through it at the worst corners. A second review of the plan and the
-specification added cases 11 to 13. Each row gives the failing case, its
-severity, what was done about it, and the run that covers it. A bench named
-here is a bench of ``signoff/mesrx.toml``, run at every corner of the
-specification by ``signoff run``.
+cases through it at the worst corners (cases 1 to 10). A second review of the
+plan and the specification added cases S1 to S3, and a review of the first
+whole channel, with short runs on its netlists, added cases 11 to 18. Each row
+gives the failing case, its severity, what was done about it, and the run that
+covers it. A bench named here is a bench of ``signoff/mesrx.toml`` or
+``signoff/core.toml``, run at the corners of its rows by ``signoff run``.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +94,20 @@ specification by ``signoff run``.
        in the design notes; the benches use the simulator's default
        tolerances.
      - CI wall time of each landing
-   * - 11
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
      - The sequencer judged the detector a fixed count after TONE_REQ, so a
        tester whose tone arrives late latches a good part as failed.
      - serious
@@ -101,7 +118,7 @@ specification by ``signoff run``.
        3.8 to 10.9 mV over 1 us, so that part is still open and pending.
      - selftest bench with the tone 2.5 ns after TONE_REQ and the strobe
        2 ns later; hold_droop row of the detector bench
-   * - 12
+   * - S2
      - The start-up row measured settling to the ramp's own final value, so a
        core that never starts settled at once on its leakage.
      - serious
@@ -109,7 +126,7 @@ specification by ``signoff run``.
        which must lie within 25% of the designed PTAT current; a ramp that
        never comes within 5% of it prints 1000 us.
      - startup bench; planted fault without the start-up device
-   * - 13
+   * - S3
      - VCE was never checked in test mode, where a comparator input HBT can
        see 1.6 V at 1.98 V.
      - moderate
@@ -117,3 +134,66 @@ specification by ``signoff run``.
        channels, which also gives both comparator states, and reports the
        highest VCE of both modes.
      - headroom bench, vce_max_test and vce_max
+
+Review of the first channel
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - Q3, Q1 and the flat-current split each compared one npn13G2 instance
+       with one other. Under 20 seeds the load drop spread from 277 to
+       467 mV at tt, vbsw and vcas had 32 to 59 mV sigma, and node X fell to
+       0.37 V at slow_hot.
+     - serious
+     - Q3 is four instances on one degenerated emitter against a reference
+       of two degenerated instances, and Q1 three against one, each with
+       50 mV across its emitter resistor. The level regulators carry
+       r_top times (VBE/r_bottom plus a PTAT pull), with no difference of
+       two large currents in them.
+     - bias bench with 30 seeds at tt, slow_cold and slow_hot (rows
+       bias_load_drop_spread, bias_switch_level_spread,
+       bias_cascode_level_spread, bias_node_x, bias_pair_headroom); worst
+       seeds rerun through homodyne at slow_hot and compression at slow_cold
+       and fast_cold (design notes)
+   * - 14
+     - VCE was checked at -25 dBm only. At -19 dBm the IF follower reached
+       1.540 V at fast_cold.
+     - serious
+     - The headroom bench drives -19 dBm, the top of the compression sweep,
+       in quarter-turn phase steps, with the LO at 57, 61 and 64 GHz, through
+       receive and test mode. It showed 1.554 V in the LO buffer at 64 GHz and
+       1.551 V in an IF follower. The LO tail went from 2.5 to 2.1 mA and the
+       followers' collector resistor from 50 to 100 ohm.
+     - headroom bench, rows hbt_vce_max (both modes, three LO frequencies)
+   * - 16
+     - ``make typ`` needed numpy and spicelib, which only the CI script
+       installed.
+     - moderate
+     - The Makefile installs ``requirements.txt`` before any target that runs
+       Python, and the CI script calls the Makefile.
+     - ``make typ`` in a fresh clone with an empty virtual environment first
+       on the path
+   * - 17
+     - The MOS of lo_buffer and if_buffer had no junction areas.
+     - minor
+     - ad, as, pd and ps on every MOS, for fingers with 0.48 um shared and
+       0.34 um end diffusions.
+     - netlists
+   * - 18
+     - A drawn core adds capacitance on node X, which must stay near the
+       schematic's 20 fF for the pair to hand over at each LO crossing.
+     - moderate
+     - Each pair emitter drops straight onto the Q3 collector below it, and
+       the pair's base risers leave X on higher metal. X carries 6.96 fF of
+       extracted capacitance, 3.80 fF of it the npn13G2 cell's own metal,
+       against 3 fF of estimated wiring.
+     - ``signoff extract signoff/core.toml merged_mixer``; every channel
+       bench simulates the extracted core
