@@ -10,17 +10,25 @@ DEPS := build/python.stamp
 
 typ: $(DEPS) $(COSIM) $(LAYOUT)
 	signoff sim signoff/mesrx.toml homodyne sparam --corner tt -j 2
+	@echo "tags: merged_mixer extracted from its layout, every other block schematic"
 
 test: pytest signoff
 
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q
 
+# the configurations run side by side, each into its own log, printed in turn
 signoff: $(DEPS) $(COSIM) $(LAYOUT)
+	@rm -rf build/logs && mkdir -p build/logs
 	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config -j $(JOBS) || exit 1; \
-	done
+		name=$$(basename $$config .toml); \
+		(signoff run $$config -j $(JOBS) >build/logs/$$name.log 2>&1; echo $$? >build/logs/$$name.status) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config"; cat build/logs/$$name.log; \
+		test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 cosim: $(COSIM)
 

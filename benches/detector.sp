@@ -5,7 +5,7 @@ mesrx detector step and comparator verdicts
 .param flo=61e9 prf_dbm=-30
 .param vav={sqrt(2*50*1e-3*pow(10,prf_dbm/10))}
 .param phase0=@PHASE0@ phase1=@PHASE1@ phase2=@PHASE2@ phase3=@PHASE3@
-.param thold=3n ttone=@TTONE@ tseg=5n deg=0.0174532925199433
+.param thold=@THOLD@ ttone=@TTONE@ tseg=@SEGMENT@ deg=0.0174532925199433
 
 * supplies
 vcc vcc 0 {vdd}
@@ -46,8 +46,8 @@ xdut rfin lo_inp lo_inn ifp ifn test_out test_en sel0 sel1 hold win_ok vcc vddd 
 
 .control
 set num_threads=1
-save v(xdut.mux_out) v(test_out) v(win_ok)
+save v(xdut.mux_out) v(test_out) v(win_ok) v(xdut.xdet.output) v(xdut.xwin.low_ref)
 tran 1p @TSTOP@ 0 1p
-write @RAW@ v(xdut.mux_out) v(test_out) v(win_ok)
+write @RAW@ v(xdut.mux_out) v(test_out) v(win_ok) v(xdut.xdet.output) v(xdut.xwin.low_ref)
 .endc
 .end

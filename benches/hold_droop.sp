@@ -2,7 +2,7 @@ mesrx held detector level over a long tone delay
 .include @HEADER@
 .include @NETLIST@
 .include @TOP@
-.param thold=3n
+.param thold=@THOLD@
 
 * supplies
 vcc vcc 0 {vdd}

@@ -16,23 +16,24 @@ renable enable_source test_en 50
 vreset reset_source 0 pwl(0 0 2n 0 2.05n {vddd})
 rreset reset_source rst_n 50
 
-* first sequence with the tone, second without; the tester answers
-* tone_req (about 30.5 and 76.5 ns) by a tone after 2.5 ns and a strobe after 4.5 ns
+* first sequence with the tone, second without; the tester answers tone_req
+* (about 30.5 and 71.5 ns) by a tone after 0.5 ns and a strobe after 1 ns
 vstrobe strobe_source 0 pwl(0 0
 + 4n 0 4.05n {vddd} 7n {vddd} 7.05n 0
-+ 35n 0 35.05n {vddd} 38n {vddd} 38.05n 0
-+ 50n 0 50.05n {vddd} 53n {vddd} 53.05n 0
-+ 81n 0 81.05n {vddd} 84n {vddd} 84.05n 0)
++ 31.5n 0 31.55n {vddd} 34.5n {vddd} 34.55n 0
++ 45n 0 45.05n {vddd} 48n {vddd} 48.05n 0
++ 72.5n 0 72.55n {vddd} 75.5n {vddd} 75.55n 0)
 rstrobe strobe_source strobe 50
-vgate gate 0 pwl(0 0 33n 0 33.02n 1 48n 1 48.02n 0)
+vgate gate 0 pwl(0 0 31n 0 31.02n 1 44n 1 44.02n 0)
 brf rfsrc 0 v={2*vav}*v(gate)*cos(2*pi*flo*time)
 rrf rfsrc rfin 50
 
-* lo, 0 dBm available into 50 ohm a side
-vlop lops 0 sin(0 0.632 {flo} 0 0 90)
-vlon lons 0 sin(0 0.632 {flo} 0 0 270)
-rlop lops lo_inp 50
-rlon lons lo_inn 50
+* lo ports terminated
+* The sequence runs without the lo, so the steps can grow outside the tone; the
+* detector bench judges both verdicts with the lo running, read when the sequencer
+* samples them.
+rlop lo_inp 0 50
+rlon lo_inn 0 50
 
 * loads
 ctest test_out 0 10p
@@ -47,13 +48,13 @@ xdut rfin lo_inp lo_inn ifp ifn test_out test_en sel0 sel1 hold win_ok vcc vddd 
 .control
 set num_threads=1
 save v(vddd) v(pass) v(done) v(tone_req) v(win_ok) v(xdut.mux_out)
-tran 1p 95n 0 1p
+tran 10p 85.5n
 let half = v(vddd)[0] / 2
 meas tran tone_req_ns when v(tone_req)=$&half rise=1
-meas tran pass_tone_v find v(pass) at=48n
-meas tran done_tone_v find v(done) at=48n
-meas tran pass_quiet_v find v(pass) at=94n
-meas tran done_quiet_v find v(done) at=94n
+meas tran pass_tone_v find v(pass) at=44n
+meas tran done_tone_v find v(done) at=44n
+meas tran pass_quiet_v find v(pass) at=85n
+meas tran done_quiet_v find v(done) at=85n
 let pass_tone = pass_tone_v gt half
 let pass_quiet = pass_quiet_v gt half
 let done_both = (done_tone_v gt half) + (done_quiet_v gt half)

@@ -3,7 +3,7 @@ test block bench: detector, analog mux and window comparator with stand-ins for 
 .param rf_amp=25m
 .param leak_phase=180
 .param mode=1 tone_on=0 rf_on=0
-.param sense_nominal=20u
+.param sense_nominal=40u
 .options method=gear reltol=1e-4
 
 * supplies, one for each cell so their currents can be read
@@ -19,15 +19,15 @@ vlogic logic_supply 0 {vddd}
 iidet bench idet 100u
 iitest bench itest 100u
 
-* sense currents: ptat over an rppd, like the bias core, so the rppd of the sense cancels
+* sense currents into the mux: ptat over an rppd, like the bias core, so the rppd of the sense cancels
 * channel 2 takes a level, made here from its current in the load sense's own 15 kohm
 * mode 1 takes each channel dead, then doubled, 1 ns into the slot after it was read
 .param probe_typical=107.31u
 vprobe probe 0 1
 xr_probe probe 0 0 rppd w=1u l=36u
-bsense0 isense0 0 i = {sense_nominal} * (temper + 273.15) / 300.15 * -i(vprobe) / {probe_typical} * (mode == 1 ? pwl(time, 0,1, 27e-9,1, 27.05e-9,0, 45e-9,0, 45.05e-9,2, 1,2) : 1)
-bsense1 isense1 0 i = {sense_nominal} * (temper + 273.15) / 300.15 * -i(vprobe) / {probe_typical} * (mode == 1 ? pwl(time, 0,1, 33e-9,1, 33.05e-9,0, 51e-9,0, 51.05e-9,2, 1,2) : 1)
-bsense2 0 sense2 i = {sense_nominal} * (temper + 273.15) / 300.15 * -i(vprobe) / {probe_typical} * (mode == 1 ? pwl(time, 0,1, 39e-9,1, 39.05e-9,0, 57e-9,0, 57.05e-9,2, 1,2) : 1)
+bsense0 0 isense0 i = {sense_nominal} * (temper + 273.15) / 300.15 * -i(vprobe) / {probe_typical} * (mode == 1 ? pwl(time, 0,1, 27e-9,1, 27.05e-9,0, 45e-9,0, 45.05e-9,2, 1,2) : 1)
+bsense1 0 isense1 i = {sense_nominal} * (temper + 273.15) / 300.15 * -i(vprobe) / {probe_typical} * (mode == 1 ? pwl(time, 0,1, 33e-9,1, 33.05e-9,0, 51e-9,0, 51.05e-9,2, 1,2) : 1)
+bsense2 0 sense2 i = {sense_nominal / 2} * (temper + 273.15) / 300.15 * -i(vprobe) / {probe_typical} * (mode == 1 ? pwl(time, 0,1, 39e-9,1, 39.05e-9,0, 57e-9,0, 57.05e-9,2, 1,2) : 1)
 xr_sense2 sense2 0 0 rppd w=1u l=57u
 
 * stage-1 output: tone from 12 ns behind 200 ohm on top of vcc, lo leakage 20 dB down
@@ -48,9 +48,9 @@ rsel1 sel1_drive sel1 50
 rhold hold_drive hold 50
 
 * cells
-xdetector vcc_detector vddd 0 rf1 idet hold clamp_ref held detector
-xmux vcc_mux vddd_mux 0 isense0 isense1 sense2 held itest test_en sel0 sel1 hold ibias mux_out test_out analog_mux
-xcomparator vcc_comparator vddd 0 mux_out test_en ibias clamp_ref pbias win_ok window_comparator
+xdetector vcc_detector 0 rf1 idet itest hold_b clamp_ref limit_ref pbias held detector
+xmux vcc_mux vddd_mux 0 isense0 isense1 sense2 held itest test_en sel0 sel1 hold hold_b ibias test_supply mux_out test_out analog_mux
+xcomparator vcc_comparator vddd 0 mux_out test_en ibias clamp_ref limit_ref pbias win_ok window_comparator
 
 * loads
 ctest_out test_out 0 10p

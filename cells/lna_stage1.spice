@@ -1,5 +1,5 @@
 * lna first stage, inductively degenerated cascode
-.subckt lna_stage1 rfin rf1 vcc gnd ilna vcas isense1
+.subckt lna_stage1 rfin rf1 vcc gnd ilna vcas
 
 * input match
 xcin rfin in1 cap_cmim w=20u l=20u            $ 0.6 pf, -4 ohm at 61 ghz
@@ -31,10 +31,6 @@ xrer er gnd gnd rsil w=2u l=7.1u              $ 25 ohm, three times re1
 xrrb ilna nrb gnd rppd w=0.5u l=11.3u         $ 6 kohm, three times rb1: equal base drops
 xrb1 ilna in1 gnd rppd w=0.5u l=3.58u         $ 2 kohm, 0.2 db of noise at the input
 xcb ilna gnd cap_cmim w=10u l=10u
-
-* bias sense
-xqs isense1 nrb es gnd npn13G2 Nx=1
-xrs es gnd gnd rppd w=0.5u l=17u              $ 20 ua at tt
 
 * wire loads
 xw1 rf1 gnd cparasitic c=5f

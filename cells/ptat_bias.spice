@@ -1,5 +1,5 @@
 * ptat bias generator
-.subckt ptat_bias vcc gnd ilna ilo iif idet itest vcas vbsw isense
+.subckt ptat_bias vcc gnd ilna ilo iif idet itest vcas vbsw isense isense1
 
 * delta-vbe core, 10 ua a branch
 xmcore_diode ptat_gate ptat_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8u $ 2 ua/sq keeps q2 out of saturation at slow_cold
@@ -70,12 +70,13 @@ xcswitch vbsw gnd cap_cmim w=36u l=36u
 
 * ptat outputs
 xmlna_feed lna_sink ptat_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=10 ad=4p as=4p pd=20.8u ps=20.8u $ 100 ua relay keeps the large lna mirror off the core gate
-xmlna_sink lna_sink lna_sink gnd gnd sg13_hv_nmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8u
-xmlna_pull lna_gate lna_sink gnd gnd sg13_hv_nmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8u
+xmlna_sink lna_sink lna_sink gnd gnd sg13_hv_nmos w=10u l=2u ng=1 m=8 ad=4p as=4p pd=20.8u ps=20.8u $ wide, leaves the feed in saturation at 1.62 v
+xmlna_pull lna_gate lna_sink gnd gnd sg13_hv_nmos w=10u l=2u ng=1 m=8 ad=4p as=4p pd=20.8u ps=20.8u
 xmlna_diode lna_gate lna_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=10 ad=4p as=4p pd=20.8u ps=20.8u
 xmlna ilna lna_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=200 ad=4p as=4p pd=20.8u ps=20.8u $ 2 ma, density of q1
 xmlo ilo ptat_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=20 ad=4p as=4p pd=20.8u ps=20.8u
-xmsense isense ptat_sink gnd gnd sg13_hv_nmos w=8u l=4u ng=1 m=2 ad=3.2p as=3.2p pd=16.8u ps=16.8u
+xmsense isense ptat_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=8 ad=4p as=4p pd=20.8u ps=20.8u $ 80 ua of core current for sense 0
+xmlna_sense isense1 lna_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=8 ad=4p as=4p pd=20.8u ps=20.8u $ 80 ua copy of the stage-1 line for sense 1
 
 * flat outputs
 xmif iif flat_gate vcc vcc sg13_hv_pmos w=12.5u l=2u ng=1 m=12 ad=5p as=5p pd=25.8u ps=25.8u

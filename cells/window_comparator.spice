@@ -1,12 +1,16 @@
-.subckt window_comparator vcc vddd gnd mux_out test_en ibias clamp_ref pbias win_ok
+.subckt window_comparator vcc vddd gnd mux_out test_en ibias clamp_ref limit_ref pbias win_ok
 
 * window divider
-xr_divider_top vcc high_ref gnd rppd w=1u l=82.9u    $ always on, so the clamp level never moves the detector output
-xr_divider_window high_ref low_ref gnd rppd w=1u l=13.71u
-xr_divider_shift low_ref clamp_ref gnd rppd w=1u l=0.51u    $ 13 mV, half the designed step at slow_hot
-xr_divider_bottom clamp_ref gnd gnd rppd w=1u l=10.75u
+* the low edge sits at 0.72 and the high edge at 1.42 of a ptat sense, the middle of the
+* bands left by a healthy sense over the corners and a doubled or halved one
+xr_divider_top vcc high_ref gnd rppd w=1u l=82.87u    $ always on, so the clamp level never moves the detector output
+xr_divider_upper high_ref limit_ref gnd rppd w=1u l=7u
+xr_divider_lower limit_ref low_ref gnd rppd w=1u l=5.49u    $ the detector's limit, near the middle of the window
+xr_divider_shift low_ref clamp_ref gnd rppd w=1u l=0.995u    $ 20 mv at tt, below the low edge
+xr_divider_bottom clamp_ref gnd gnd rppd w=1u l=11.479u
 xw_high_ref high_ref gnd cparasitic c=5f
 xw_low_ref low_ref gnd cparasitic c=5f
+xw_limit_ref limit_ref gnd cparasitic c=5f
 xw_clamp_ref clamp_ref gnd cparasitic c=5f
 xc_clamp_ref clamp_ref gnd cap_cmim w=14u l=14u    $ 0.3 pF holds the clamp level while the hold edge kicks it
 

@@ -9,26 +9,33 @@ from mesrx.rawfile import RawFileError, read_raw
 from mesrx.spice import SimulationError, fill, run, spiceinit
 
 # timing of benches/detector.sp and benches/hold_droop.sp, in s
-HOLD = 3e-9
-TONE = 3.5e-9
-SEGMENT = 5e-9
+# The lo starts with the run and its leakage lifts the detector output by about 0.15 V
+# with a time constant near 2 ns, so the level is held only at 8 ns. Both verdicts are
+# read 8 ns after their event, the sequencer's tone cycles and synchroniser at 1 GHz.
+HOLD = 8e-9
+TONE = HOLD + 0.5e-9
+SEGMENT = 3e-9
 READ = 5e-9
-BEFORE_TONE = TONE - 50e-12
-QUIET_READ = HOLD + READ
+VERDICT = 8e-9
+QUIET_READ = HOLD + VERDICT
 LATE_TONE = QUIET_READ + 0.5e-9
 LONGEST_DELAY = 1e-6
 DROOP_END = QUIET_READ + LONGEST_DELAY
 QUARTERS = (0, 90, 180, 270)
-NODES = ("xdut.mux_out", "test_out", "win_ok")
+OUTPUT = "xdut.xdet.output"
+NODE = "xdut.mux_out"
+LOW_EDGE = "xdut.xwin.low_ref"
+NODES = (OUTPUT, NODE, "test_out", "win_ok", LOW_EDGE)
 
 
 def at(record, name, t):
     return float(np.interp(t, record["time"], record[name]))
 
 
-def steps(record, name, count, held, tone=TONE):
-    """Change of a node from the held level to READ after each phase change."""
-    return [at(record, name, tone + k * SEGMENT + READ) - held for k in range(count)]
+def steps(record, name, count, tone=TONE, settle=READ):
+    """Change of a node from just before the tone to settle after each phase change."""
+    before = at(record, name, tone - 50e-12)
+    return [at(record, name, tone + k * SEGMENT + settle) - before for k in range(count)]
 
 
 def in_window(record, t, vddd):
@@ -43,54 +50,52 @@ def main():
         "HEADER": os.environ["SIGNOFF_HEADER"],
         "NETLIST": os.environ["SIGNOFF_NETLIST"],
         "TOP": root / "cells" / "mesrx_channel.spice",
+        "THOLD": f"{HOLD * 1e9:.3f}n",
+        "SEGMENT": f"{SEGMENT * 1e9:.3f}n",
     }
     template = root / "benches" / "detector.sp"
 
     try:
         spiceinit(folder)
 
-        # four quarter-turn phases against one held level
+        # Four quarter-turn phases. The phase is fitted on the detector output, ahead of
+        # the limiter, because a limited step on the comparator node says nothing of phase.
         deck = fill(template, common | {f"PHASE{k}": p for k, p in enumerate(QUARTERS)}
                     | {"TTONE": f"{TONE * 1e9:.3f}n", "TSTOP": f"{(TONE + 4 * SEGMENT) * 1e9:.3f}n",
                        "RAW": "four.raw"})
         run(deck, folder, "four")
         four = read_raw(folder / "four.raw", NODES)
-        rough = fit_phases(steps(four, "xdut.mux_out", 4, at(four, "xdut.mux_out", BEFORE_TONE)), QUARTERS)
+        fit = fit_phases(steps(four, OUTPUT, 4, settle=SEGMENT), QUARTERS)
+        worst = worst_phase_deg(fit)
 
-        # fifth tone at the fitted worst phase; the held level is judged first, after
-        # the same settling as the tone
-        worst = worst_phase_deg(rough)
+        # fifth tone at the fitted worst phase, after the held level is judged alone
         deck = fill(template, common | {f"PHASE{k}": f"{worst:.3f}" for k in range(4)}
                     | {"TTONE": f"{LATE_TONE * 1e9:.3f}n",
-                       "TSTOP": f"{(LATE_TONE + READ) * 1e9 + 0.1:.3f}n", "RAW": "fifth.raw"})
+                       "TSTOP": f"{(LATE_TONE + VERDICT) * 1e9 + 0.1:.3f}n", "RAW": "fifth.raw"})
         run(deck, folder, "fifth")
         fifth = read_raw(folder / "fifth.raw", NODES)
-        held = {name: at(fifth, name, LATE_TONE - 50e-12) for name in NODES[:2]}
-        fifth_step = steps(fifth, "xdut.mux_out", 1, held["xdut.mux_out"], LATE_TONE)[0]
-
-        # The four-phase tone starts while the hold edge still settles, so its steps are
-        # taken from the settled held level of the fifth run, the same circuit until its
-        # own tone. The phase of the fit does not depend on that level.
-        fit = fit_phases(steps(four, "xdut.mux_out", 4, held["xdut.mux_out"]), QUARTERS)
-        at_test_out = fit_phases(steps(four, "test_out", 4, held["test_out"]), QUARTERS)
-        tone_verdict = in_window(fifth, LATE_TONE + READ, vddd)
+        step = steps(fifth, NODE, 1, LATE_TONE)[0]
+        step_test_out = steps(fifth, "test_out", 1, LATE_TONE)[0]
+        quiet_margin = at(fifth, LOW_EDGE, QUIET_READ) - at(fifth, NODE, QUIET_READ)
+        tone_verdict = in_window(fifth, LATE_TONE + VERDICT, vddd)
         quiet_verdict = in_window(fifth, QUIET_READ, vddd)
 
         # held level over the longest tone delay, no lo
         deck = fill(root / "benches" / "hold_droop.sp", common | {"RAW": "droop.raw"})
         run(deck, folder, "droop")
-        droop = read_raw(folder / "droop.raw", ["xdut.mux_out", "win_ok"])
+        droop = read_raw(folder / "droop.raw", [NODE, "win_ok"])
         late_verdict = in_window(droop, DROOP_END, vddd)
-        droop_mv = 1e3 * (at(droop, "xdut.mux_out", DROOP_END) - at(droop, "xdut.mux_out", QUIET_READ))
+        droop_mv = 1e3 * (at(droop, NODE, DROOP_END) - at(droop, NODE, QUIET_READ))
     except (SimulationError, RawFileError, ValueError, KeyError) as error:
         sys.exit(f"detector: {error}")
 
-    print(f"step_fit_a_mv = {fit.a * 1e3:.3f}")
-    print(f"step_fit_b_mv = {fit.b * 1e3:.3f}")
+    print(f"output_step_fit_a_mv = {fit.a * 1e3:.3f}")
+    print(f"output_step_fit_b_mv = {fit.b * 1e3:.3f}")
+    print(f"output_step_min_mv = {worst_step(fit) * 1e3:.3f}")
     print(f"worst_phase_deg = {worst:.1f}")
-    print(f"step_min_mv = {worst_step(fit) * 1e3:.3f}")
-    print(f"step_worst_phase_mv = {fifth_step * 1e3:.3f}")
-    print(f"step_min_test_out_mv = {worst_step(at_test_out) * 1e3:.3f}")
+    print(f"step_min_mv = {step * 1e3:.3f}")
+    print(f"step_min_test_out_mv = {step_test_out * 1e3:.3f}")
+    print(f"no_tone_margin_mv = {quiet_margin * 1e3:.3f}")
     print(f"verdict_tone = {int(tone_verdict)}")
     print(f"verdict_no_tone = {int(quiet_verdict)}")
     print(f"verdict_no_tone_late = {int(late_verdict)}")
