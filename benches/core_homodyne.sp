@@ -28,8 +28,8 @@ rlop lops lo_inp 50
 rlon lons lo_inn 50
 
 * neighbours
-xbias vcc 0 ilna ilo iif idet itest vcas vbsw isense0 ptat_bias
-xlna rfin rf1 vcc 0 ilna vcas isense1 lna_stage1
+xbias vcc 0 ilna ilo iif idet itest vcas vbsw isense0 isense1 ptat_bias
+xlna rfin rf1 vcc 0 ilna vcas lna_stage1
 xmix rf1 lop lon ifx ifxn e3 vcc 0 vbsw merged_mixer
 xle3 e3 0 coil l=50p
 xlo lo_inp lo_inn lop lon vcc 0 ilo lo_buffer
@@ -44,8 +44,8 @@ cwe3 e3 0 2f
 * unused bias outputs and the if load
 rdet idet 0 5k
 rtest itest 0 5k
-rsense0 vcc isense0 10k
-rsense1 vcc isense1 10k
+rsense0 isense0 0 3.75k
+rsense1 isense1 0 3.75k
 rload ifp ifn 1k
 cload ifp ifn 1p
 
@@ -54,7 +54,7 @@ set num_threads=1
 save v(rf1) v(ifx) v(ifxn)
 ac lin 1 61e9 61e9
 let rf1_per_volt = mag(v(rf1))
-tran 0.5p 13.12n 0 0.5p
+tran 1p 13.12n 0 1p
 let ifdiff = v(ifx) - v(ifxn)
 
 * mean if swing over the last ten lo cycles of each phase

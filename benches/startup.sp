@@ -5,7 +5,7 @@ ptat_bias start-up from a supply ramp
 vsupply supply 0 dc {vdd} pwl(0 0 1u {vdd})
 rsupply supply vcc 2
 
-xbias vcc 0 lna lo if det test cas sw sense ptat_bias
+xbias vcc 0 lna lo if det test cas sw sense sense1 ptat_bias
 
 * diode loads, ptat current probed in the lna branch
 vprobe lna lnad 0
@@ -14,7 +14,8 @@ xqlo lo lo 0 0 npn13G2 Nx=1
 xqif if if 0 0 npn13G2 Nx=1
 xqdet det det 0 0 npn13G2 Nx=1
 xqtest test test 0 0 npn13G2 Nx=1
-xrsense vcc sense 0 rppd w=1u l=77u
+xrsense sense 0 0 rppd w=1u l=14.45u
+xrsense1 sense1 0 0 rppd w=1u l=14.45u
 xccas cas 0 cap_cmim w=36u l=36u
 xcsw sw 0 cap_cmim w=36u l=36u
 

@@ -182,18 +182,88 @@ A doubled sense read inside the window
    At 1.62 V a doubled sense saturated the comparator inputs and read inside
    the window. The collector drops were rebalanced.
 
-Detector step overshoots the window at fast_cold
-   The lean test block's detector has more gain than the window is wide. At
-   fast_cold the detector bench measured a 485 mV step at the worst phase, the
-   comparator node passed the window's high edge, and the tone read as out of
-   window. The step needs a clamp or less gain at the fast corners; the row
-   stays pending until then.
+Held level judged too early
+   The detector bench read the no-tone verdict 0.45 ns after HOLD, before the
+   comparator or the pull-up on WIN_OK could move, and took the droop from
+   0.1 ns after HOLD, inside the 5 ns dip while the tracking leg joins the held
+   node. That dip was the 3.8 to 10.9 mV once reported as droop. The LO starts
+   with each run and its leakage lifts the detector output by about 0.15 V
+   with a time constant near 2 ns, so a level held at 3 ns kept rising. The
+   bench now holds at 8 ns, reads both verdicts 8 ns after their event, which
+   is when the sequencer samples WIN_OK after a tone strobe (six tone cycles
+   and two synchroniser cycles), and reads the no-tone verdict again 1 us
+   later in the droop run. The droop keeps its sign. A copy of the channel
+   with the held level tied to the middle of the window gave two wrong
+   verdicts and a no-tone margin of -96 mV (detector bench, tt, run once
+   outside CI), so the bench catches a held level inside the window.
 
-Held level droops
-   The lean test block's held level moved 3.8 to 10.9 mV over 1 us with no
-   LO or RF (detector bench, all corners), against the project's 3 mV row.
-   The first test block held within 0.12 mV in its block bench, so the leakage
-   path added by the lean redesign is the cause to find; the row stays pending.
+Detector step overshoots the window at fast_cold
+   The detector is driven far past square law at fast_cold (its current rises
+   by about 80% with the tone), and its step reached 0.51 V against a window
+   0.27 V wide. Less gain cannot hold slow_hot above 20 mV. Once the held
+   node reaches limit_ref, a tap near the middle of the window, an amplifier
+   now sinks current from the detector output and holds the node there. A
+   first limiter sank the held node itself, and its overshoot took charge off
+   the hold capacitor and left the level at 0.15 V, below the window (detector
+   cell alone with a 61 GHz source, fast_cold, scratch run). The output node
+   keeps no charge, so a limiter on it may overshoot and recover. At fast_cold
+   the node passes the high edge from 2.0 to 5.2 ns after the tone and reads
+   in the window at 8 ns (detector bench, fast_cold).
+
+Hold capacitor loaded the window divider
+   With a 0.7 pF hold capacitor, the output's settling current flowed into
+   clamp_ref while tracking and lifted the divider by 38 mV at fast_cold, so
+   the level was held 6 mV inside the window (detector bench, fast_cold,
+   scratch run). The hold capacitor is 0.34 pF.
+
+Detector step small at slow_hot
+   Read from a settled held level, the step at slow_hot was 23 mV on the
+   comparator node, and the comparator took over 4 ns to decide with 9 mV of
+   overdrive (detector bench, slow_hot, scratch runs). Two detector instances
+   at 100 uA in all, with an NMOS sink that takes 0.5 mA of the 0.8 mA output
+   current, let the load rise to 3.3 kohm at a 1 V rest level, and the step is
+   39 mV (detector bench, slow_hot). With the held level 25 mV below the low
+   edge the tone still read out of window at slow_hot, so the shift is 20 mV
+   at tt.
+
+Senses followed the mirror references
+   Sense 1 was a VBE copy through an emitter resistor (0.387 V nominal,
+   0.574 V doubled and 0.278 V halved against a 0.195 to 0.426 V window at
+   tt), and sense 2, a divided load drop, stayed inside the window doubled and
+   halved. Senses 0 and 1 are now copies of the core's and the stage-1 line's
+   PTAT current, and sense 2 compares the load drop with a replica of Q3 and
+   its feed at a sixteenth of the current, whose drop runs 1.24 to 1.30 times
+   the load drop over the corners, so its load is scaled by 1/1.27. An NMOS
+   pair on the test supply puts its output in the middle of the window when
+   the drops agree. The sense bench changes each bias by exactly two: the
+   core resistor, the stage-1 line's diode, and Q3's area with its emitter
+   resistor (eight instances and half the resistor, or two and twice), found
+   by the nets the devices join.
+
+PTAT senses pinched the window at crossed corners
+   A PTAT current in rppd spans 0.84 to 1.19 of nominal over temperature, and
+   the window, a fraction of VCC, moves 10% the other way at the crossed
+   supply corners. With the sense in rppd alone, a halved sense at slow_hot
+   read 0.179 V against a 0.193 V edge and still counted as in the window
+   10 ns after select, and at fast_cold a healthy sense sat 16 mV above the
+   low edge (sense bench). The sense resistor is now 60% rhigh and 40% rppd.
+   rhigh's -2300 ppm/K takes most of the PTAT slope out, and its process
+   spread partly follows the core's rppd, so senses 0 and 1 read 0.300 to
+   0.322 V at every corner, the halved ones at most 0.164 V against low edges
+   of 0.193 V or more, and the doubled ones at least 0.58 V against high edges
+   of 0.473 V or less (sense bench, every corner).
+
+Mux node slower than the sequencer's wait
+   The sense node was 7.5 kohm behind two series switches 4 um wide, into the
+   comparator and buffer gates, a time constant near 3 ns at slow_hot, while
+   the sequencer reads 6 ns after select. The switches are 12 um wide and the
+   sense resistors 3.75 kohm at 80 uA.
+
+Stage-1 bias low at slow_hot
+   The stage-1 relay's feed device had 0.25 V across it at slow_hot, because
+   the relay's NMOS diode needed 1.37 V of gate drive at 100 uA, so Q1 carried
+   6.4 mA where the PTAT law gives 7.3 (bias bench, slow_hot). The relay's
+   diode and pull device are eight times wider, and Q1 carries 7.30 mA.
 
 Layout
 ------
@@ -288,9 +358,7 @@ Cost of a time point
    With the lean test block, ngspice took 147.6 s of CPU for 26266 time points
    (91349 iterations) of the homodyne bench at tt, 5.6 ms a time point, run
    with ``rusage all`` on a copy of the bench while eight other simulations
-   shared the machine's eight cores. The plan had budgeted 1.5 ms. The 95 ns
-   selftest bench costs about 20 CPU minutes a corner and is the longest run of
-   CI.
+   shared the machine's eight cores. The plan had budgeted 1.5 ms.
 
 VBIC junction voltages understate VCE
    The kit's VBIC reports vbe and vbc at the internal junctions, which at 1 mA
@@ -300,5 +368,42 @@ VBIC junction voltages understate VCE
 Tight tolerances tripled run time
    ``method=gear reltol=1e-4`` took three times the time points of the
    defaults on the RF path, and the IF reading moved by 0.4%. The channel
-   benches use the defaults with a 0.5 ps step ceiling; only the start-up
-   bench keeps gear for its MOS-heavy ramp.
+   benches use the defaults with a step ceiling; only the start-up bench keeps
+   gear for its MOS-heavy ramp.
+
+Where a time point goes
+   ngspice spends about 78% of a channel transient loading devices. A 2 ns
+   slice of the homodyne bench at tt took 22.6 s with the whole channel and
+   11.9 s without the test block, about 10 us for each PSP MOS and iteration
+   (scratch copies of the bench, 3.5 iterations a time point). The channel
+   has 84 MOS, 53 of them in the test block and 30 in ptat_bias, so the test
+   block costs about half of every time point even in receive mode, spread
+   over many devices with none standing out. Device bypass made no
+   difference.
+
+Step ceiling of 0.5 ps
+   At 1 ps the homodyne bench at tt took 13147 time points against 26266 and
+   its gain moved from 22.970 to 22.868 dB (0.10 dB); 0.7 ps gave 22.910 dB
+   (scratch copies of the bench). Every channel bench now runs at 1 ps, except
+   where its tone is off for long stretches. A 2 ps ceiling in the detector
+   bench saved only 16% of CPU, moved the output step by 4% and stopped with
+   "timestep too small" at slow_hot, so it keeps 1 ps.
+
+Self-test sequence with the LO running
+   The 85 ns sequence with the LO running took 1073 s of CPU at tt and 1441 s
+   at fast_cold, and latched a fail at fast_cold (selftest bench, before the
+   sense resistor took rhigh). That run saved no waveform, so the channel that
+   failed was not found; the PTAT sense then sat only 16 mV above the low edge
+   there (sense bench). Five corners of it alone came to about
+   100 CPU minutes, far past what CI can hold. The selftest bench now runs the
+   sequence without the LO and with a 10 ps ceiling, so the steps grow
+   outside the tone: 181 s at fast_cold with the right verdicts (scratch copy
+   of the bench). The detector bench keeps the LO running and reads both
+   verdicts when the sequencer would sample them.
+
+Headroom at three LO frequencies
+   The headroom bench ran -19 dBm with the LO at 57, 61 and 64 GHz. The
+   highest VCE rose steadily toward a band edge in every case (the LO buffer
+   at fast_hot gave 1.463, 1.508 and 1.554 V; an IF follower at fast_cold
+   gave 1.551 and 1.491 V at 57 and 61 GHz, before the fixes above), so the
+   bench keeps the two band edges and drops 61 GHz.

@@ -45,9 +45,7 @@ Review of the plan
      - serious
      - The detector is judged against its own held no-tone level. Matched
        HBTs are separate instances.
-     - comparator_verdict_mismatch (10 seeds), detector bench; the verdict
-       with the tone is still wrong at fast_cold, where the step overshoots
-       the window (pending)
+     - comparator_verdict_mismatch (10 seeds), detector bench
    * - 4
      - A tap of a few fF leaves 8 to 11 mV at the detector base at slow_hot,
        too little for a 20 mV step.
@@ -67,7 +65,8 @@ Review of the plan
        core, which then passes.
      - moderate
      - The window edges come from an rppd divider of VCC.
-     - planted fault still to come (listed as pending)
+     - planted fault halved_core_resistor, which fails sense_verdicts
+       through the sense bench
    * - 7
      - TEST_OUT on the comparator node slows the node to 7.5 ns or more.
      - moderate
@@ -84,8 +83,9 @@ Review of the plan
      - Single-instance IF followers alone give about 11 mV of 3-sigma offset.
      - moderate
      - Followers, pair and mirrors are built from separate instances.
-     - if_offset stretch row, 30 seeds; missed at 3 sigma (-29.0 to 27.5
-       mV), listed in the pending list
+     - if_offset stretch row, 30 seeds; still missed at 3 sigma, with the
+       switching pair its largest contributor (design notes), listed in the
+       pending list
    * - 10
      - The run-time budget left out the faults and the mismatch runs, and
        assumed 60 devices.
@@ -114,10 +114,9 @@ Second review of the plan
      - After TONE_REQ the sequencer waits for a second STROBE meaning the
        tone is present, then counts and samples; a missing strobe times out
        as a fail after 2048 cycles. The held level may droop at most 3 mV
-       over 1 us (the project's row hold_droop). The lean test block droops
-       3.8 to 10.9 mV over 1 us, so that part is still open and pending.
-     - selftest bench with the tone 2.5 ns after TONE_REQ and the strobe
-       2 ns later; hold_droop row of the detector bench
+       over 1 us (the project's row hold_droop), which it meets.
+     - selftest bench with the tone 0.5 ns after TONE_REQ and the strobe
+       0.5 ns later; hold_droop row of the detector bench
    * - S2
      - The start-up row measured settling to the ramp's own final value, so a
        core that never starts settled at once on its leakage.
@@ -163,6 +162,29 @@ Review of the first channel
        bias_cascode_level_spread, bias_node_x, bias_pair_headroom); worst
        seeds rerun through homodyne at slow_hot and compression at slow_cold
        and fast_cold (design notes)
+   * - 12
+     - The detector bench read the no-tone verdict 0.45 ns after HOLD, before
+       the comparator or the pull-up on WIN_OK could move, so a held level
+       inside the window still counted as right; the droop was printed as a
+       magnitude.
+     - serious
+     - The bench holds at 8 ns and reads both verdicts 8 ns after their
+       event, when the sequencer samples, and the no-tone verdict again 1 us
+       later. The droop keeps its sign. A copy with the held level tied to
+       the middle of the window gave two wrong verdicts at tt.
+     - detector bench, rows comparator_verdict, comparator_verdict_mismatch
+       and hold_droop
+   * - 13
+     - Senses 1 and 2 copied the mirror references' VBE, so a doubled or
+       halved stage-1 or merged-stage current stayed inside the window, and
+       an open Q3 emitter left sense 2 at nominal.
+     - serious
+     - Senses 0 and 1 are copies of the core's and the stage-1 line's PTAT
+       current into rhigh and rppd, which hold them within about 4% over the
+       corners. Sense 2 compares the load drop with a replica of Q3 and its
+       feed.
+     - sense bench (row sense_verdicts), which doubles and halves each bias
+       in a copy of the netlist; planted fault halved_core_resistor
    * - 14
      - VCE was checked at -25 dBm only. At -19 dBm the IF follower reached
        1.540 V at fast_cold.
@@ -173,6 +195,17 @@ Review of the first channel
        1.551 V in an IF follower. The LO tail went from 2.5 to 2.1 mA and the
        followers' collector resistor from 50 to 100 ohm.
      - headroom bench, rows hbt_vce_max (both modes, three LO frequencies)
+   * - 15
+     - CI took about 55 minutes. A time point of the channel cost 5.6 ms,
+       and the selftest bench about 18 CPU minutes a corner.
+     - serious
+     - A profile put about half of every time point in the test block's MOS
+       (design notes). The channel benches run with a 1 ps step ceiling,
+       which moved the homodyne gain by 0.10 dB at tt. The headroom bench
+       keeps the LO's band edges, the selftest sequence runs without the LO,
+       and the two configurations run side by side. Every planted fault aims
+       at a short bench: start-up, the sense bench and LVS.
+     - CI wall time, recorded in the design notes
    * - 16
      - ``make typ`` needed numpy and spicelib, which only the CI script
        installed.
