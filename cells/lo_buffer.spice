@@ -25,7 +25,7 @@ xrpn vcc outn gnd rsil w=2u l=121u
 * tail sink
 * junction areas for fingers 5 um wide, 0.48 um shared diffusions and 0.34 um ends
 xmr ilo ilo gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2 ad=2.4p as=3.4p pd=0.96u ps=11.36u
-xmt t ilo gnd gnd sg13_hv_nmos w=105u l=0.45u ng=21 ad=25.7p as=25.7p pd=15.3u ps=15.3u $ 10.5 times ilo, 2.1 ma at tt; more overdrives the pair at the fast corners
+xmt t ilo gnd gnd sg13_hv_nmos w=100u l=0.45u ng=20 ad=24p as=25p pd=9.6u ps=20u $ ten times ilo, 2 ma at tt; more overdrives the pair at the fast corners
 
 * wire loads
 xw1 outp gnd cparasitic c=5f

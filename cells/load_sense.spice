@@ -9,11 +9,13 @@ xr_shunt feed gnd gnd rsil w=1u l=2384u           $ 16 kohm
 xr_base feed replica_base gnd rppd w=0.5u l=61.6u    $ equal base drop
 xq_reference feed replica_base reference_emitter gnd npn13G2 Nx=1
 xr_reference_emitter reference_emitter gnd gnd rsil w=2u l=164.8u    $ 576 ohm, same drop as re3
-xq_replica replica replica_base replica_emitter gnd npn13G2 Nx=1
+xq_replica replica_collector replica_base replica_emitter gnd npn13G2 Nx=1
+xr_replica_drop replica replica_collector gnd rppd w=1u l=11.5u    $ 3 kohm, keeps the replica under 1.5 v of vce at 1.98 v
 xr_replica_emitter replica_emitter gnd gnd rsil w=2u l=164.8u
 xr_replica_load vcc replica gnd rsil w=2u l=948u    $ 3.4 kohm
 xw_feed feed gnd cparasitic c=3f
 xw_replica replica gnd cparasitic c=3f
+xw_replica_collector replica_collector gnd cparasitic c=3f
 
 * if common mode, taps large against the 267 ohm loads
 xr_tap_p ifp load_tap gnd rppd w=0.5u l=380u    $ 200 kohm

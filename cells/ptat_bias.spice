@@ -70,8 +70,8 @@ xcswitch vbsw gnd cap_cmim w=36u l=36u
 
 * ptat outputs
 xmlna_feed lna_sink ptat_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=10 ad=4p as=4p pd=20.8u ps=20.8u $ 100 ua relay keeps the large lna mirror off the core gate
-xmlna_sink lna_sink lna_sink gnd gnd sg13_hv_nmos w=10u l=2u ng=1 m=8 ad=4p as=4p pd=20.8u ps=20.8u $ wide, leaves the feed in saturation at 1.62 v
-xmlna_pull lna_gate lna_sink gnd gnd sg13_hv_nmos w=10u l=2u ng=1 m=8 ad=4p as=4p pd=20.8u ps=20.8u
+xmlna_sink lna_sink lna_sink gnd gnd sg13_hv_nmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8u $ narrow on purpose: its feed leaves saturation at slow_hot and holds q1 below its fT peak
+xmlna_pull lna_gate lna_sink gnd gnd sg13_hv_nmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8u
 xmlna_diode lna_gate lna_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=10 ad=4p as=4p pd=20.8u ps=20.8u
 xmlna ilna lna_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=200 ad=4p as=4p pd=20.8u ps=20.8u $ 2 ma, density of q1
 xmlo ilo ptat_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=20 ad=4p as=4p pd=20.8u ps=20.8u

@@ -6,8 +6,8 @@
 xr_divider_top vcc high_ref gnd rppd w=1u l=82.87u    $ always on, so the clamp level never moves the detector output
 xr_divider_upper high_ref limit_ref gnd rppd w=1u l=7u
 xr_divider_lower limit_ref low_ref gnd rppd w=1u l=5.49u    $ the detector's limit, near the middle of the window
-xr_divider_shift low_ref clamp_ref gnd rppd w=1u l=0.995u    $ 20 mv at tt, below the low edge
-xr_divider_bottom clamp_ref gnd gnd rppd w=1u l=11.479u
+xr_divider_shift low_ref clamp_ref gnd rppd w=1u l=0.6u    $ 12 mv at tt, below the low edge; the slow_hot step must clear it well
+xr_divider_bottom clamp_ref gnd gnd rppd w=1u l=11.874u
 xw_high_ref high_ref gnd cparasitic c=5f
 xw_low_ref low_ref gnd cparasitic c=5f
 xw_limit_ref limit_ref gnd cparasitic c=5f

@@ -145,7 +145,9 @@ LO buffer overdrove the pair at 64 GHz
    buffer's xq7a reached 1.554 V at fast_hot with the LO at 64 GHz, where the
    fast capacitors move its tank's peak. The pair bases saw 0.84 V peak to
    peak against 0.4 V planned. The tail went from 2.5 to 2.1 mA, which gave
-   1.473 V.
+   1.473 V. With the extracted core the pair bases load the tank differently,
+   and a rehearsal of CI gave 1.503 V there, so the tail is now 2.0 mA:
+   1.476 V (headroom bench, fast_hot).
 
 IF follower at the top of the compression sweep
    At -19 dBm, fast_cold, LO at 57 GHz, the IF node dipped to 1.14 V and the
@@ -223,8 +225,13 @@ Detector step small at slow_hot
    at 100 uA in all, with an NMOS sink that takes 0.5 mA of the 0.8 mA output
    current, let the load rise to 3.3 kohm at a 1 V rest level, and the step is
    39 mV (detector bench, slow_hot). With the held level 25 mV below the low
-   edge the tone still read out of window at slow_hot, so the shift is 20 mV
-   at tt.
+   edge the tone still read out of window at slow_hot, so the shift went to
+   20 mV at tt. With the extracted core and a 2.0 mA LO tail the step at
+   slow_hot was 35.6 mV, and the node ended too close to the edge for the
+   comparator to decide within 8 ns (detector bench, slow_hot), so the
+   divider's shift is now 12 mV at tt. Charge from the hold edge adds about
+   13 mV, and the no-tone margin is 25 mV at tt, slow_hot and fast_hot
+   (detector bench).
 
 Senses followed the mirror references
    Sense 1 was a VBE copy through an emitter resistor (0.387 V nominal,
@@ -260,10 +267,17 @@ Mux node slower than the sequencer's wait
    sense resistors 3.75 kohm at 80 uA.
 
 Stage-1 bias low at slow_hot
-   The stage-1 relay's feed device had 0.25 V across it at slow_hot, because
-   the relay's NMOS diode needed 1.37 V of gate drive at 100 uA, so Q1 carried
-   6.4 mA where the PTAT law gives 7.3 (bias bench, slow_hot). The relay's
-   diode and pull device are eight times wider, and Q1 carries 7.30 mA.
+   The stage-1 relay's feed device has 0.25 V across it at slow_hot, because
+   the relay's NMOS diode needs 1.37 V of gate drive at 100 uA, so Q1 carries
+   6.4 mA where the PTAT law gives 7.3 (bias bench, slow_hot). Eight times
+   wider relay devices gave Q1 its 7.3 mA, and the conversion gain at
+   slow_hot fell from 16.4 to 14.1 dB, because Q1 then runs past its fT peak
+   at 0.5 V of VCE (homodyne bench, slow_hot, and a scratch copy with the old
+   relay). The relay was left as it was, so the stage-1 current at slow_hot is
+   about 12% under its PTAT value; sense 1 follows the relay's line and reads
+   that low, still well inside the window. A stage-1 current that stops
+   rising above 27 C by design, rather than by a device leaving saturation,
+   is still to come.
 
 Layout
 ------

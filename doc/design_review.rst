@@ -192,7 +192,7 @@ Review of the first channel
      - The headroom bench drives -19 dBm, the top of the compression sweep,
        in quarter-turn phase steps, with the LO at 57, 61 and 64 GHz, through
        receive and test mode. It showed 1.554 V in the LO buffer at 64 GHz and
-       1.551 V in an IF follower. The LO tail went from 2.5 to 2.1 mA and the
+       1.551 V in an IF follower. The LO tail went from 2.5 to 2.0 mA and the
        followers' collector resistor from 50 to 100 ohm.
      - headroom bench, rows hbt_vce_max (both modes, three LO frequencies)
    * - 15

@@ -14,7 +14,7 @@ from mesrx.spice import SimulationError, fill, run, spiceinit
 # read 8 ns after their event, the sequencer's tone cycles and synchroniser at 1 GHz.
 HOLD = 8e-9
 TONE = HOLD + 0.5e-9
-SEGMENT = 3e-9
+SEGMENT = 2e-9
 READ = 5e-9
 VERDICT = 8e-9
 QUIET_READ = HOLD + VERDICT

@@ -39,22 +39,24 @@ The figures come from one `signoff run signoff/mesrx.toml` in a clean clone of t
 
 ## Sign-off
 
-The project needs the `signoff` command, installed on the design machines; `signoff help` describes it. `make test` runs the pytest suite and then `signoff run` on every configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which also lists every row, cell and planted fault of the specification that is not built yet.
+The project needs the `signoff` command, installed on the design machines; `signoff help` describes it. `make test` runs the pytest suite and then `signoff run` on every configuration in `signoff/`: `mesrx.toml` (kind models, every row of the specification on the whole channel) and `core.toml` (kind analog, the drawn merged core: DRC, LVS, extraction and its own gain row). The two run side by side and print their reports in turn. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which also lists every row, cell and planted fault of the specification that is not built yet.
 
 ## Use
 
-On a fresh machine, two commands do all the set-up:
+On a fresh machine, `make typ` and `make test` do all the set-up themselves.
 
 | command | what it does |
 |---|---|
-| `make typ` | the whole channel at the typical corner; prints conversion gain and S11, tagged schematic |
+| `make typ` | the whole channel at the typical corner, with the merged core extracted from its layout; prints conversion gain and S11 |
 | `make test` | pytest, then `signoff run` on every configuration |
-| `make corners` | the channel benches at every corner |
+| `make corners` | the channel benches at every corner, and the IF offset under mismatch of the switching pair and the rest |
 | `make cosim` | builds the sequencer for ngspice's d_cosim (Icarus) |
+| `make core` | builds the merged core's layout and signs it off alone (`signoff/core.toml`) |
+| `make layout` | the merged core's GDS only, into `build/layout/` |
 
-`make core`, `make model`, `make selftest` and `make sweeps` belong to parts not built yet and stop with a message.
+`make model`, `make selftest` and `make sweeps` belong to parts not built yet and stop with a message.
 
-The tools are ngspice 45 with the kit's compiled models, Icarus Verilog 13, GNU make and Python 3.11 with numpy, scipy, scikit-rf, spicelib, pytest and matplotlib (`.ci/run` installs the Python packages and make). The kit is IHP SG13G2 in `$PDK_ROOT`.
+The tools are ngspice 45 with the kit's compiled models, Icarus Verilog 13, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), GNU make and Python 3.11. The Makefile installs the Python packages of `requirements.txt` (numpy, spicelib, pytest) before any target that needs them, and `.ci/run` installs make and patch. The kit is IHP SG13G2 in `$PDK_ROOT`.
 
 ## Ports
 
@@ -74,14 +76,17 @@ The analog top, `cells/mesrx_channel.spice`, brings out SEL0, SEL1, HOLD and WIN
 
 With TEST_EN high, a rising STROBE starts a sequence. The sequencer selects the PTAT sense, the stage-1 sense and the merged-stage sense in turn, waits four clock cycles on each and samples WIN_OK. On the detector channel it holds the detector's no-tone level (HOLD), raises TONE_REQ and waits for a second STROBE, which tells it that the tester's tone is present; a tone may take up to 1 us to arrive, and no second strobe within 2048 cycles fails the channel. Six cycles later it samples WIN_OK, latches PASS (all four channels in the window) and raises DONE. Reset or TEST_EN low clears every output.
 
+The window comparator's edges come from an rppd divider of VCC, at 0.72 and 1.42 of a nominal sense. Senses 0 and 1 are copies of the PTAT core's and the stage-1 line's current into rhigh and rppd, which hold them within about 4% of 0.31 V at every corner. Sense 2 compares the merged stage's load drop with a replica of Q3 and its feed, and sits in the middle of the window when the two agree. Each sense leaves the window when its own bias is doubled or halved (sense bench). The detector's no-tone level is held 12 mV below the low edge at tt, so a tone's step carries the node into the window, and a limiter keeps a larger step inside it.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block; `mesrx_channel.spice` is the top |
+| `layout/` | the Magic Tcl script that draws the merged core, and the KLayout scripts it and the layout plot use |
 | `benches/` | ngspice decks, and deck templates run by the measurement code |
 | `rtl/` | the sequencer and its d_cosim wrapper |
-| `mesrx/` | Python measurement code (homodyne gain, phase fit, compression, headroom) |
+| `mesrx/` | Python measurement code (homodyne gain, phase fit, compression, headroom, detector and sense benches) |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design notes |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `doc/` | the design review table, the design notes and a plot of the core's layout |
