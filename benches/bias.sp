@@ -1,6 +1,10 @@
 mesrx bias points with the lo off
 .include $ROOT/cells/mesrx_channel.spice
 
+* one mismatch draw at slow_cold finds its operating point only with a smaller gmin
+* and more iterations
+.options gmin=1e-15 itl1=1000 itl6=1000
+
 * supplies
 vcc vcc 0 {vdd}
 vlogic vddd 0 {vddd}

@@ -329,6 +329,50 @@ Segment lengths off the grid
    are computed in floating point and rounded to the 5 nm grid, because 170/6
    gave off-grid EXTBlock and PolyRes shapes.
 
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at crossings of the
+specification's ranges that the locked corners leave out, through a scratch
+configuration that adds these corners to ``signoff/mesrx.toml``. Nothing
+failed, so no crossing became a row. The runs were made on the circuit as it
+stood during this work: the RF benches before the LO tail went from 2.1 to
+2.0 mA, the sense and detector benches before the detector's shift went from
+20 to 12 mV. Those two changes were not rerun at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - Crossing
+     - Benches
+     - Least margin
+   * - slow and cold at 1.98 V (ss, wcs, 1.98 V, -20 C)
+     - bias, startup, stability, sparam, ifac, homodyne, sense
+     - 21.06 dB of gain, S11 -16.5 dB, all senses right
+   * - fast and hot at 1.62 V (ff, bcs, 1.62 V, 85 C)
+     - the same
+     - start-up 0.43 us, 23.5 dB of gain
+   * - fast and cold at 1.62 V (ff, bcs, 1.62 V, -20 C)
+     - the same
+     - S11 -11.6 dB, 25.4 dB of gain
+   * - slow and hot at 1.98 V (ss, wcs, 1.98 V, 85 C)
+     - the same
+     - S11 -10.5 dB, 16.25 dB of gain
+   * - slow transistors, fast passives, cold (ss, hbt wcs, res and cap bcs,
+       1.62 V, -20 C)
+     - the same, and detector
+     - 15.7 dB of gain, the least of any corner run; detector step 89 mV
+   * - fast transistors, slow passives, hot (ff, hbt bcs, res and cap wcs,
+       1.98 V, 85 C)
+     - the same, and compression, headroom, detector
+     - VCE 1.488 V in the LO buffer, input P1dB -22.0 dBm, no-tone margin
+       20 mV
+   * - fast transistors, slow passives, cold (ff, hbt bcs, res and cap wcs,
+       1.98 V, -20 C)
+     - compression, headroom, sense
+     - input P1dB -21.96 dBm, VCE 1.436 V
+
 Logic and co-simulation
 -----------------------
 
@@ -421,3 +465,69 @@ Headroom at three LO frequencies
    at fast_hot gave 1.463, 1.508 and 1.554 V; an IF follower at fast_cold
    gave 1.551 and 1.491 V at 57 and 61 GHz, before the fixes above), so the
    bench keeps the two band edges and drops 61 GHz.
+
+Run time of CI
+   One ``.ci/run`` in a clean clone of commit f29b062, with an empty HOME,
+   took 1319 s of wall time on 8 cores, against about 55 minutes before the
+   changes above and a 30 minute budget. ``core.toml`` ran beside
+   ``mesrx.toml`` and passed within its first 2 minutes. The table gives each
+   bench's time in that run, taken from its run folders' file times; every
+   ngspice run is one thread and no more runs than cores were started, so
+   these times stand for CPU time.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 12 22 22
+
+      * - Bench
+        - Runs
+        - At tt, s
+        - All runs, min
+      * - detector
+        - 15
+        - 317
+        - 77.6
+      * - compression
+        - 5
+        - 216
+        - 23.1
+      * - headroom
+        - 5
+        - 186
+        - 18.4
+      * - selftest
+        - 5
+        - 162
+        - 14.3
+      * - offset
+        - 30
+        - 26 to 32 each
+        - 13.9
+      * - homodyne
+        - 5
+        - 102
+        - 10.1
+      * - bias
+        - 90
+        - a few each
+        - 4.0
+      * - sense
+        - 5
+        - 8
+        - 1.0
+      * - power
+        - 1
+        - 25
+        - 0.4
+      * - startup, sparam, stability, ifac
+        - 20
+        - 3 or less each
+        - 0.7
+
+Operating point of one mismatch draw
+   In the CI run above, seed 28 of the bias bench at slow_cold found no
+   operating point (gmin and source stepping both failed, and the five bias
+   rows reported no value for it). The bias deck sets gmin to 1e-15 and raises
+   the DC iteration limits; that seed then gives a load drop of 212.7 mV, and
+   seven other seeds at tt, slow_cold and slow_hot gave the same figures as
+   before to the last digit (scratch copies of their decks).

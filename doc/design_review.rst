@@ -205,7 +205,7 @@ Review of the first channel
        keeps the LO's band edges, the selftest sequence runs without the LO,
        and the two configurations run side by side. Every planted fault aims
        at a short bench: start-up, the sense bench and LVS.
-     - CI wall time, recorded in the design notes
+     - CI wall time, 1319 s in a clean clone (design notes)
    * - 16
      - ``make typ`` needed numpy and spicelib, which only the CI script
        installed.

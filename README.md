@@ -14,28 +14,32 @@ mesrx is the I path of a 60 GHz direct-conversion receive channel for an FMCW ra
 
 ## Results
 
-Figures are transistor-level ngspice results of the schematic with estimated wire loads (no block is drawn yet), at the corners of `signoff/mesrx.limits.toml`. Each names the bench of `signoff/mesrx.toml` that made it. The noise figure and model agreement wait for the Python model, and stand in `signoff/pending`.
+Figures are transistor-level ngspice results at the five corners of `signoff/mesrx.limits.toml`. The merged core (Q3, the switching pair, the loads and their bias) is simulated from its extracted layout; every other block is the schematic with estimated wire loads. Each figure names the bench of `signoff/mesrx.toml` that made it. They come from one `.ci/run` in a clean clone of commit f29b062, which took 1319 s on 8 cores; that run ended with one mismatch draw of the bias bench failing to converge, which the next commit mended. The noise figure and model agreement wait for the Python model, and stand in `signoff/pending`.
 
 | row | limit | tt | worst corner | bench | tag |
 |---|---|---|---|---|---|
-| conversion gain at 61 GHz | at least 15 dB | 22.97 dB | 17.19 dB, slow_hot (26.89 at fast_cold) | homodyne | schematic |
-| S11, 57 to 64 GHz | at most -7 dB | -19.35 dB | -11.71 dB, fast_cold | sparam | schematic |
-| input P1dB | at least -25 dBm | -21.07 dBm | -21.85 dBm, slow_cold | compression | schematic |
-| supply power, tt | at most 55 mW | 33.50 mW | | power | schematic |
-| Rollett K, 1 to 120 GHz | at least 1 | 156 | 144, slow_cold | stability | schematic |
-| bias start-up | at most 2 us | 0.31 us | 0.42 us, slow_hot | startup | schematic |
-| highest HBT VCE, receive and test mode | at most 1.5 V | 1.394 V | 1.497 V, fast_hot | headroom | schematic |
-| IF response at 50 MHz | within 1 dB | 0.30 dB | 0.48 dB, fast_cold | ifac | schematic |
-| detector step, worst fitted phase | at least 20 mV | 266 mV | 98.6 mV, slow_hot | detector | schematic |
-| comparator verdicts wrong | 0 | 0 | 1 at fast_cold (pending) | detector | schematic |
-| verdicts wrong, 10 mismatch seeds at tt | 0 | 0 | | detector | schematic |
-| held level droop over 1 us (own row) | at most 3 mV | 7.0 mV | 10.9 mV, fast_hot (pending) | detector | schematic |
-| self-test sequence verdicts wrong | 0 | 0 | 1 at fast_cold (pending) | selftest | schematic |
-| IF offset, mean and 3 sigma of 30 seeds (stretch) | within 10 mV | -29.0 to 27.5 mV (missed) | | offset | schematic |
+| conversion gain at 61 GHz | at least 15 dB | 21.90 dB | 16.31 dB, slow_hot (25.83 at fast_cold) | homodyne | extracted core |
+| S11, 57 to 64 GHz | at most -7 dB | -19.24 dB | -11.68 dB, fast_cold | sparam | extracted core |
+| input P1dB | at least -25 dBm | -21.20 dBm | -22.60 dBm, fast_cold | compression | extracted core |
+| supply power, tt | at most 55 mW | 36.16 mW | | power | extracted core |
+| Rollett K, 1 to 120 GHz | at least 1 | 108 | 108, tt | stability | extracted core |
+| bias start-up | at most 2 us | 0.40 us | 0.50 us, slow_hot | startup | schematic |
+| highest HBT VCE, -19 dBm, LO at 57 and 64 GHz, both modes | at most 1.5 V | 1.346 V | 1.476 V, fast_hot | headroom | extracted core |
+| IF response at 50 MHz | within 1 dB | 0.30 dB | 0.48 dB, fast_cold | ifac | extracted core |
+| detector step, worst fitted phase | at least 20 mV | 156 mV | 36.0 mV, slow_hot | detector | extracted core |
+| comparator verdicts wrong | 0 | 0 | 0 | detector | extracted core |
+| verdicts wrong, 10 mismatch seeds at tt | 0 | 0 | | detector | extracted core |
+| held level droop over 1 us (own row) | at most 3 mV | 0.33 mV | 0.40 mV, slow_cold | detector | extracted core |
+| senses wrong, each bias nominal, doubled and halved (own row) | 0 | 0 | 0 | sense | extracted core |
+| self-test sequence verdicts wrong | 0 | 0 | 0 | selftest | extracted core |
+| IF offset, mean and 3 sigma of 30 seeds (stretch) | within 10 mV | -30.4 to 30.6 mV (missed) | | offset | extracted core |
+| core gain from rf1, merged core alone | at least 9.5 dB | 12.67 dB | 11.59 dB, slow_hot | core_homodyne (core.toml) | extracted |
 | noise figure, DSB estimate | at most 11 dB | not built | | model | model |
 | model gain against transistors | within 1.5 dB | not built | | model | model |
 
-The figures come from one `signoff run signoff/mesrx.toml` in a clean clone of the commit that added the lean test block, at the five corners of the limits file; that run ended SIGNOFF FAIL on the three rows marked pending, which were then added to `signoff/pending`. The planted start-up fault failed bias_startup in the same run. P1dB at slow_hot is a lower bound, the top of the sweep (-19 dBm), where the gain had not yet fallen by 1 dB. Idle current with the LO running and no RF is 18.5 mA at tt (power bench). The ngspice CPU time of one time point of the whole channel is recorded in `doc/design_notes.rst`.
+The merged core passes the kit's DRC deck with no error and matches its schematic in LVS (28 devices, 9 ports); its node X carries 6.96 fF of extracted capacitance. The planted faults failed their rows in the same run: the missing start-up device failed bias_startup, the halved core current failed sense_verdicts, and a pair device on the wrong load failed LVS. P1dB at slow_hot is a lower bound, the top of the sweep, where the gain had not yet fallen by 1 dB. Idle current with the LO running and no RF is 19.8 mA at tt (power bench). The self-test sequence runs without the LO to fit CI; with the LO running it gave no wrong verdict at fast_cold in a run outside CI. The bias points under 30 mismatch seeds, the crossed corners and the run time of each bench are recorded in `doc/design_notes.rst`.
+
+![merged core layout](doc/merged_mixer_layout.png)
 
 ## Sign-off
 
