@@ -468,7 +468,8 @@ Headroom at three LO frequencies
 
 Run time of CI
    One ``.ci/run`` in a clean clone of commit f29b062, with an empty HOME,
-   took 1319 s of wall time on 8 cores, against about 55 minutes before the
+   took 1319 s of wall time on 8 cores (the last run, of commit 563d609, took
+   1440 s), against about 55 minutes before the
    changes above and a 30 minute budget. ``core.toml`` ran beside
    ``mesrx.toml`` and passed within its first 2 minutes. The table gives each
    bench's time in that run, taken from its run folders' file times; every
@@ -530,4 +531,7 @@ Operating point of one mismatch draw
    rows reported no value for it). The bias deck sets gmin to 1e-15 and raises
    the DC iteration limits; that seed then gives a load drop of 212.7 mV, and
    seven other seeds at tt, slow_cold and slow_hot gave the same figures as
-   before to the last digit (scratch copies of their decks).
+   before to the last digit (scratch copies of their decks). In the last CI
+   run, of commit 563d609, seed 20 at slow_cold failed the same way instead,
+   so the five bias rows stand in the pending list until the deck finds every
+   operating point.

@@ -14,7 +14,7 @@ mesrx is the I path of a 60 GHz direct-conversion receive channel for an FMCW ra
 
 ## Results
 
-Figures are transistor-level ngspice results at the five corners of `signoff/mesrx.limits.toml`. The merged core (Q3, the switching pair, the loads and their bias) is simulated from its extracted layout; every other block is the schematic with estimated wire loads. Each figure names the bench of `signoff/mesrx.toml` that made it. They come from one `.ci/run` in a clean clone of commit f29b062, which took 1319 s on 8 cores; that run ended with one mismatch draw of the bias bench failing to converge, which the next commit mended. The noise figure and model agreement wait for the Python model, and stand in `signoff/pending`.
+Figures are transistor-level ngspice results at the five corners of `signoff/mesrx.limits.toml`. The merged core (Q3, the switching pair, the loads and their bias) is simulated from its extracted layout; every other block is the schematic with estimated wire loads. Each figure names the bench of `signoff/mesrx.toml` that made it. They come from one `.ci/run` in a clean clone of commit f29b062, which took 1319 s on 8 cores. In that run and in the last one (commit 563d609, 1440 s), one of the 90 mismatch runs of the bias bench found no operating point, so the five bias rows stand in `signoff/pending`. The noise figure and model agreement wait for the Python model, and stand in `signoff/pending`.
 
 | row | limit | tt | worst corner | bench | tag |
 |---|---|---|---|---|---|
