@@ -9,8 +9,8 @@ DEPS := build/python.stamp
 .PHONY: typ test pytest signoff cosim layout corners deps core model selftest sweeps clean
 
 typ: $(DEPS) $(COSIM) $(LAYOUT)
-	signoff sim signoff/mesrx.toml homodyne sparam --corner tt -j 2
-	@echo "tags: merged_mixer extracted from its layout, every other block schematic"
+	signoff sim signoff/mesrx.toml homodyne sparam model --corner tt -j 3
+	@echo "tags: conversion_gain_db and s11_max_db transistors (merged_mixer extracted from its layout, every other block schematic); model nf_dsb_db is the model's noise estimate by Friis from .noise"
 
 test: pytest signoff
 
@@ -62,8 +62,19 @@ doc/merged_mixer_layout.png: $(LAYOUT) layout/snapshot.py
 core: $(LAYOUT)
 	signoff run signoff/core.toml -j $(JOBS)
 
-model selftest sweeps:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+model: $(DEPS) $(COSIM) $(LAYOUT)
+	signoff sim signoff/mesrx.toml model -j $(JOBS)
+
+selftest: $(DEPS)
+	signoff sim signoff/mesrx.toml selftest_rtl
+	signoff sim signoff/mesrx.toml flow
+
+# every corner's record is kept, failed ones too, and the report says which failed
+SWEEP_CORNERS := tt,slow_hot,fast_cold
+sweeps: $(DEPS) $(COSIM) $(LAYOUT)
+	-signoff sim benches/sweeps.toml sweeps --corner $(SWEEP_CORNERS) -j 3 --out build/sweeps/model
+	-signoff sim signoff/mesrx.toml compression --corner $(SWEEP_CORNERS) -j 3 --out build/sweeps/compression
+	$(PYTHON) -m mesrx.sweeps_report build/sweeps doc
 
 clean:
 	rm -rf build

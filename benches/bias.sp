@@ -1,9 +1,10 @@
 mesrx bias points with the lo off
 .include $ROOT/cells/mesrx_channel.spice
 
-* one mismatch draw at slow_cold finds its operating point only with a smaller gmin
-* and more iterations
-.options gmin=1e-15 itl1=1000 itl6=1000
+* A shunt of 1 tohm on every node lets the mismatch draws at slow_cold find their
+* operating point. Without it, a cold extracted dummy hbt (every terminal on gnd) left
+* the matrix singular in gmin and source stepping for some seeds.
+.options itl1=1000 itl6=1000 rshunt=1e12
 
 * supplies
 vcc vcc 0 {vdd}

@@ -15,8 +15,8 @@ xce3 e3d e3 cap_cmim w=26u l=26u              $ 1 pf, shorts re3 at rf
 * switching pair
 xcp lop bp cap_cmim w=10u l=10u               $ 0.15 pf, passes most of the lo to the bases
 xcn lon bn cap_cmim w=10u l=10u
-xrbp vbsw bp gnd rppd w=0.5u l=7.7u           $ 4 kohm, light load on the lo tank
-xrbn vbsw bn gnd rppd w=0.5u l=7.7u
+xrbp vbsw bp gnd rppd w=0.5u l=1.9u           $ 1 kohm, base noise at the lo crossings
+xrbn vbsw bn gnd rppd w=0.5u l=1.9u
 xq4a ifp bp x gnd npn13G2 Nx=1                $ two instances a side for matching
 xq4b ifp bp x gnd npn13G2 Nx=1
 xq5a ifn bn x gnd npn13G2 Nx=1

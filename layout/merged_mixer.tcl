@@ -6,7 +6,7 @@ set sizes {
     re3    {rsil 8 20.6 1}
     ce3    {cmim 26 26}
     cp     {cmim 10 10}
-    rb     {rppd 0.5 7.7 1}
+    rb     {rppd 0.5 1.9 1}
     rl     {rsil 2 75.4 2}
     cf     {cmim 26 26}
     rref   {rsil 1 57 2}
