@@ -7,42 +7,34 @@ vcc vcc 0 {vdd}
 vlogic vddd 0 {vddd}
 
 * rf source: the open-circuit voltage in quadrature parts, 120 lo cycles a phase,
-* four quarter-turn phases at each of -40, -25, -22 and -19 dBm available
+* three phases a third of a turn apart at each of -40, -25, -22 and -19 dBm available
 vcw cw 0 pwl(
 + 0 0.00632456
-+ {1*tseg} 0.00632456 {1*tseg+20p} 0
-+ {2*tseg} 0 {2*tseg+20p} -0.00632456
-+ {3*tseg} -0.00632456 {3*tseg+20p} 0
-+ {4*tseg} 0 {4*tseg+20p} 0.0355656
-+ {5*tseg} 0.0355656 {5*tseg+20p} 0
-+ {6*tseg} 0 {6*tseg+20p} -0.0355656
-+ {7*tseg} -0.0355656 {7*tseg+20p} 0
-+ {8*tseg} 0 {8*tseg+20p} 0.0502377
-+ {9*tseg} 0.0502377 {9*tseg+20p} 0
-+ {10*tseg} 0 {10*tseg+20p} -0.0502377
-+ {11*tseg} -0.0502377 {11*tseg+20p} 0
-+ {12*tseg} 0 {12*tseg+20p} 0.0709627
-+ {13*tseg} 0.0709627 {13*tseg+20p} 0
-+ {14*tseg} 0 {14*tseg+20p} -0.0709627
-+ {15*tseg} -0.0709627 {15*tseg+20p} 0
++ {1*tseg} 0.00632456 {1*tseg+20p} -0.00316228
++ {2*tseg} -0.00316228 {2*tseg+20p} -0.00316228
++ {3*tseg} -0.00316228 {3*tseg+20p} 0.0355656
++ {4*tseg} 0.0355656 {4*tseg+20p} -0.0177828
++ {5*tseg} -0.0177828 {5*tseg+20p} -0.0177828
++ {6*tseg} -0.0177828 {6*tseg+20p} 0.0502377
++ {7*tseg} 0.0502377 {7*tseg+20p} -0.0251189
++ {8*tseg} -0.0251189 {8*tseg+20p} -0.0251189
++ {9*tseg} -0.0251189 {9*tseg+20p} 0.0709627
++ {10*tseg} 0.0709627 {10*tseg+20p} -0.0354813
++ {11*tseg} -0.0354813 {11*tseg+20p} -0.0354813
 + )
 vsw sw 0 pwl(
 + 0 0
-+ {1*tseg} 0 {1*tseg+20p} 0.00632456
-+ {2*tseg} 0.00632456 {2*tseg+20p} 0
-+ {3*tseg} 0 {3*tseg+20p} -0.00632456
-+ {4*tseg} -0.00632456 {4*tseg+20p} 0
-+ {5*tseg} 0 {5*tseg+20p} 0.0355656
-+ {6*tseg} 0.0355656 {6*tseg+20p} 0
-+ {7*tseg} 0 {7*tseg+20p} -0.0355656
-+ {8*tseg} -0.0355656 {8*tseg+20p} 0
-+ {9*tseg} 0 {9*tseg+20p} 0.0502377
-+ {10*tseg} 0.0502377 {10*tseg+20p} 0
-+ {11*tseg} 0 {11*tseg+20p} -0.0502377
-+ {12*tseg} -0.0502377 {12*tseg+20p} 0
-+ {13*tseg} 0 {13*tseg+20p} 0.0709627
-+ {14*tseg} 0.0709627 {14*tseg+20p} 0
-+ {15*tseg} 0 {15*tseg+20p} -0.0709627
++ {1*tseg} 0 {1*tseg+20p} 0.00547723
++ {2*tseg} 0.00547723 {2*tseg+20p} -0.00547723
++ {3*tseg} -0.00547723 {3*tseg+20p} 0
++ {4*tseg} 0 {4*tseg+20p} 0.0308007
++ {5*tseg} 0.0308007 {5*tseg+20p} -0.0308007
++ {6*tseg} -0.0308007 {6*tseg+20p} 0
++ {7*tseg} 0 {7*tseg+20p} 0.0435071
++ {8*tseg} 0.0435071 {8*tseg+20p} -0.0435071
++ {9*tseg} -0.0435071 {9*tseg+20p} 0
++ {10*tseg} 0 {10*tseg+20p} 0.0614555
++ {11*tseg} 0.0614555 {11*tseg+20p} -0.0614555
 + )
 brf rfsrc 0 v=v(cw)*cos(2*pi*flo*time)+v(sw)*sin(2*pi*flo*time)
 rrf rfsrc rfin 50
@@ -71,7 +63,7 @@ xdut rfin lo_inp lo_inn ifp ifn test_out test_en sel0 sel1 hold win_ok vcc vddd 
 .control
 set num_threads=1
 save v(ifp) v(ifn)
-tran 1p 31.48n 0 1p
+tran 1p 23.61n 0 1p
 write compression.raw v(ifp) v(ifn)
 .endc
 .end

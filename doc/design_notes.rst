@@ -373,6 +373,68 @@ stood during this work: the RF benches before the LO tail went from 2.1 to
      - compression, headroom, sense
      - input P1dB -21.96 dBm, VCE 1.436 V
 
+Noise
+-----
+
+Pair base resistors dominated the noise at the LO crossings
+   The first model run put the double-sideband estimate at 10.66 dB at
+   slow_hot, against 11 dB, with 4 kohm from VBSW to each pair base. At IF
+   frequencies nothing but that resistor holds a base, because the LO arrives
+   through 0.15 pF, so its thermal noise and the base shot noise through it
+   reach the IF with the pair's full gain whenever the LO crosses zero. At tt
+   they made 85% of the IF output noise with the pair balanced (.noise summary
+   of the model bench). At 1 kohm the estimate fell to 9.16 dB at slow_hot
+   with the schematic core, and to 8.97 dB with the core redrawn and
+   extracted (model bench at every corner), while the LO at the bases fell
+   from 0.60 to 0.55 V there (extracted core). The pair's bias drop and the core's gain improved with it, since
+   the pair's base current now drops less across its resistor.
+
+A time-average weight for the crossing noise
+   The first estimate weighted the pair's crossing noise by the share of each
+   LO period in which the pair is between 10% and 90% steered (15% at tt).
+   That takes the full crossing gain over the whole window. The pair's
+   transconductance follows sech^2 of the LO over 2 V_T, so base noise is
+   weighted by the mean of sech^4 (4.9% at tt) and the pair's collector shot
+   noise by the mean of sech^2 (7.4%).
+
+IF offset
+---------
+
+The IF offset misses its stretch limit
+   The IF DC offset with the LO running is 9.9 mV sigma over 30 seeds at tt,
+   so 3 sigma is about 30 mV against 10 mV (offset bench, core with 1 kohm
+   base resistors). With one block's mismatch at a time the switching pair
+   gave 7.6 mV rms, the LO buffer 6.0 and the IF followers 5.2 (6 seeds each,
+   scratch runs). Three attempts were made, each with 12 seeds at tt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Sigma, mV
+        - Against
+      * - 1
+        - twice the instances in the pair, the LO buffer and the followers
+        - 6.1
+        - 10.0
+      * - 2
+        - eight follower instances a side
+        - 9.82
+        - 9.98
+      * - 3
+        - as 2, with three LO buffer pair instances a side and a 3 mA tail
+        - 9.45
+        - 9.98
+
+   Attempts 2 and 3 used the schematic core. Attempt 3 raised the highest VCE
+   to 1.611 V at fast_hot (headroom bench), past the 1.5 V limit, because the
+   larger LO swing lands on the LO buffer's own pair. Each npn13G2 instance
+   draws its area alone at 10%, so a sigma of 3.3 mV needs several times the
+   instances in the pair and the LO buffer. Their capacitance at node X and on
+   the LO tank sets how fast the pair hands over at 61 GHz, so none of these
+   was kept and the row stays unmet, with the kept design's figure.
+
 Logic and co-simulation
 -----------------------
 
@@ -394,6 +456,14 @@ Truncated raw files read without complaint
    bytes past the end. ``mesrx.rawfile`` turns every spicelib error into its
    own, and checks each binary plot's size against the points and variables
    its header claims.
+
+Device noise lines of Verilog-A models
+   In a .noise summary ngspice prints each PSP and r3_cmc device with a line
+   of its own whose value belongs to another line (an rsil in a scratch deck
+   printed 7.1e-7 V on its device line against 4.5e-7 V from its named parts
+   and from 4kTR). The model bench keeps only the named parts of each device,
+   such as ``_ic`` or ``_body thermal noise``, and fails unless they add up to
+   the printed total within 2%.
 
 Saving every node
    The first headroom deck wrote every vector, 525 MB for 14 ns, and its post
@@ -458,6 +528,14 @@ Self-test sequence with the LO running
    outside the tone: 181 s at fast_cold with the right verdicts (scratch copy
    of the bench). The detector bench keeps the LO running and reads both
    verdicts when the sequencer would sample them.
+
+Compression at three phases a level
+   Each level of the compression bench held the RF at four quarter-turn
+   phases, 16 segments of 120 LO cycles. Three phases a third of a turn apart
+   fix the same fit (a + b cos(theta - theta0)), so the bench now runs 12
+   segments, 23.6 ns against 31.5 ns. At fast_cold the P1dB moved from
+   -22.08 to -22.15 dBm and no level's gain by more than 0.07 dB (compression
+   bench, both versions).
 
 Headroom at three LO frequencies
    The headroom bench ran -19 dBm with the LO at 57, 61 and 64 GHz. The
@@ -533,5 +611,12 @@ Operating point of one mismatch draw
    seven other seeds at tt, slow_cold and slow_hot gave the same figures as
    before to the last digit (scratch copies of their decks). In the last CI
    run, of commit 563d609, seed 20 at slow_cold failed the same way instead,
-   so the five bias rows stand in the pending list until the deck finds every
-   operating point.
+   so the five bias rows stood in the pending list.
+
+   The log of seed 20 showed a singular matrix at the internal emitter of the
+   extracted core's dummy HBTs, whose every terminal is on gnd, and a NaN from
+   the self-heating limiter, at -20 C. A shunt of 1 Tohm from every node to
+   ground (``rshunt``) with the default gmin let that seed converge, and all 90
+   draws at tt, slow_cold and slow_hot then found their operating point
+   (``signoff sim ... bias --samples 30`` at each corner). The worst figures of
+   tt and slow_hot were the same as before to the last digit.

@@ -28,19 +28,24 @@ def input_p1db(p_in_dbm, gain_db):
     return p[k - 1] + (g[k - 1] - target) * (p[k] - p[k - 1]) / (g[k - 1] - g[k])
 
 
-def level_gains(time, vdiff, powers, flo, cycles, average):
-    """Homodyne gain in dB at each power level of a record stepped through powers and phases."""
-    from mesrx.homodyne import PHASES_DEG, available_voltage, conversion_gain, db, segment_means
+def level_gains(time, vdiff, powers, flo, cycles, average, phases=(0, 120, 240)):
+    """Homodyne gain in dB at each power level of a record stepped through powers and phases.
+
+    Each level holds the RF at every phase in turn; the IF readings of a level are
+    fitted to a + b cos(theta - theta0) and b is its swing.
+    """
+    from mesrx.detector import fit_phases
+    from mesrx.homodyne import available_voltage, db, segment_means
 
     period = 1 / flo
-    phases = len(PHASES_DEG)
-    starts = [k * cycles * period for k in range(phases * len(powers))]
+    count = len(phases)
+    starts = [k * cycles * period for k in range(count * len(powers))]
     needed = starts[-1] + cycles * period
     if time[-1] < needed - period / 2:
         raise ValueError(f"record ends at {time[-1]:.4g} s, the last level needs {needed:.4g} s")
     readings = segment_means(time, vdiff, starts, period, average)
     return [
-        db(conversion_gain(readings[phases * k : phases * (k + 1)], available_voltage(p)))
+        db(fit_phases(readings[count * k : count * (k + 1)], phases).b / available_voltage(p))
         for k, p in enumerate(powers)
     ]
 
@@ -60,6 +65,7 @@ def main(argv=None):
     parser.add_argument("--flo", type=float, required=True, help="LO frequency in Hz")
     parser.add_argument("--cycles", type=int, required=True, help="LO cycles per phase")
     parser.add_argument("--average", type=int, default=10, help="LO cycles averaged at the end of each phase")
+    parser.add_argument("--phases", type=float, nargs="+", default=[0, 120, 240], help="RF phases of each level, degrees")
     parser.add_argument("--vectors", nargs=2, default=["ifp", "ifn"], metavar=("POSITIVE", "NEGATIVE"))
     args = parser.parse_args(argv)
 
@@ -67,7 +73,7 @@ def main(argv=None):
     try:
         record = read_raw(args.raw, [positive, negative])
         gains = level_gains(record["time"], record[positive] - record[negative],
-                            args.powers, args.flo, args.cycles, args.average)
+                            args.powers, args.flo, args.cycles, args.average, args.phases)
     except (RawFileError, ValueError) as error:
         sys.exit(f"compression: {args.raw}: {error}")
 

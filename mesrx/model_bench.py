@@ -366,12 +366,17 @@ def report(parameters, figures):
     return lines
 
 
+def fit(corner):
+    """Every parameter of the model from the block benches at one corner."""
+    spiceinit(corner.folder)
+    parameters = fit_small_signal(corner)
+    return parameters | fit_conversion(corner, parameters["rf1_per_volt"])
+
+
 def main():
     corner = Corner(Path.cwd(), os.environ["SIGNOFF_DIR"])
     try:
-        spiceinit(corner.folder)
-        parameters = fit_small_signal(corner)
-        parameters |= fit_conversion(corner, parameters["rf1_per_volt"])
+        parameters = fit(corner)
         transistors = channel_homodyne(corner)
         figures = estimate(parameters, corner.temp_c)
     except (ModelError, SimulationError, RawFileError, NetlistError, ValueError, KeyError) as error:

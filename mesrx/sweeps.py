@@ -10,11 +10,10 @@ import numpy as np
 from mesrx import model
 from mesrx.compression import input_p1db
 from mesrx.detector import fit_phases
-from mesrx.model_bench import (FLO, Corner, ModelError, derived_deck, estimate, fit_conversion,
-                               fit_small_signal, last_cycles_phasor, report)
+from mesrx.model_bench import FLO, Corner, ModelError, derived_deck, estimate, fit, last_cycles_phasor, report
 from mesrx.netlist import NetlistError
 from mesrx.rawfile import RawFileError, read_raw
-from mesrx.spice import SimulationError, run, spiceinit
+from mesrx.spice import SimulationError, run
 
 # rf1 drive for the merged stage's compression: open-circuit amplitude at each level, in V
 DRIVE = (0.05, 0.125, 0.2, 0.275, 0.375)
@@ -89,9 +88,7 @@ write s11.raw s_1_1
 def main():
     corner = Corner(Path.cwd(), os.environ["SIGNOFF_DIR"])
     try:
-        spiceinit(corner.folder)
-        parameters = fit_small_signal(corner)
-        parameters |= fit_conversion(corner, parameters["rf1_per_volt"])
+        parameters = fit(corner)
         figures = estimate(parameters, corner.temp_c)
         amplitudes, outputs = merged_compression(corner)
         curves = transistor_curves(corner)

@@ -42,17 +42,18 @@ def test_bad_sweeps(power, gain):
         input_p1db(power, gain)
 
 
-def stepped_record(gains_db, powers, flo=61e9, cycles=120, points_per_cycle=16):
-    """IF difference of a homodyne run stepped through powers, four phases each."""
+def stepped_record(gains_db, powers, phases=(0, 120, 240), flo=61e9, cycles=120, points_per_cycle=16):
+    """IF difference of a homodyne run stepped through powers, each at every phase."""
     from mesrx.homodyne import available_voltage
 
     period = 1 / flo
-    time = np.arange(0, len(powers) * 4 * cycles * period, period / points_per_cycle)
-    segment = np.minimum((time / (cycles * period)).astype(int), 4 * len(powers) - 1)
-    level, phase = segment // 4, segment % 4
+    count = len(phases)
+    time = np.arange(0, len(powers) * count * cycles * period, period / points_per_cycle)
+    segment = np.minimum((time / (cycles * period)).astype(int), count * len(powers) - 1)
+    level, phase = segment // count, np.radians(np.asarray(phases, dtype=float))[segment % count]
     amplitude = np.array([10 ** (g / 20) * available_voltage(p) for g, p in zip(gains_db, powers)])
     ripple = 0.01 * np.cos(2 * np.pi * 2 * flo * time)
-    return time, amplitude[level] * np.cos(np.pi / 2 * phase + 0.3) + 0.004 + ripple
+    return time, amplitude[level] * np.cos(phase - 0.3) + 0.004 + ripple
 
 
 def test_level_gains_read_each_power():
@@ -64,6 +65,19 @@ def test_level_gains_read_each_power():
     measured = level_gains(time, vdiff, powers, 61e9, 120, 10)
     assert measured == pytest.approx(gains, abs=0.05)
     assert input_p1db(powers, measured) == pytest.approx(-25 + 0.6 / 0.9 * 3, abs=0.1)
+
+
+def test_level_gains_with_quarter_turns():
+    from mesrx.compression import level_gains
+
+    powers = [-40, -20]
+    gains = [20.0, 18.0]
+    quarters = (0, 90, 180, 270)
+    time, vdiff = stepped_record(gains, powers, quarters)
+    assert level_gains(time, vdiff, powers, 61e9, 120, 10, quarters) == pytest.approx(gains, abs=0.05)
+    # read with the wrong phase count, the levels run into each other
+    with pytest.raises(ValueError):
+        level_gains(time, vdiff, powers + [-10], 61e9, 120, 10)
 
 
 def test_level_gains_refuse_a_short_record():

@@ -1,0 +1,197 @@
+mesrx receive channel, I path
+=============================
+
+mesrx turns a 57 to 64 GHz radar echo into a differential IF from DC to 50 MHz.
+It is the I path of a direct-conversion FMCW receiver on IHP SG13G2. The LNA's
+second stage, Q3, is also the mixer's transconductor: its collector current
+feeds the emitters of an npn13G2 switching pair directly, so the channel has no
+separate mixer input stage. Emitter followers drive the IF into 1 kohm and
+1 pF. A PTAT generator biases every block, and a test block with a
+SystemVerilog sequencer lets a production tester check the channel at DC.
+
+Block diagram
+-------------
+
+::
+
+    RFIN --[lna_stage1]--+--[merged_mixer: Q3, switching pair, rsil loads]--[if_buffer]-- IFP, IFN
+      50 ohm   cascode   |           ^ LO, AC coupled onto the pair's bases at VBSW
+                         |      [lo_buffer] <-- LOP, LON at 61 GHz, 50 ohm a side
+                         +--[detector]---+ (held no-tone level)
+    [ptat_bias] -- senses ---------------+--[analog_mux]--+-- test buffer -- TEST_OUT
+                                         |                +--[window_comparator]-- WIN_OK --[selftest]-- PASS, DONE, TONE_REQ
+                                         +-- SEL, HOLD <------------------------------------------+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - RFIN
+     - in
+     - single-ended RF, 50 ohm, 57 to 64 GHz
+   * - LOP, LON
+     - in
+     - differential LO at the RF frequency, 0 dBm available into 50 ohm a side
+   * - IFP, IFN
+     - out
+     - differential IF, DC to 50 MHz, into 1 kohm and 1 pF
+   * - TEST_OUT
+     - out
+     - buffered mux output, read at DC by the tester (10 pF in the testbenches)
+   * - TEST_EN, STROBE, RST_N, CLK
+     - in
+     - test mode, tester strobe, reset and clock, VDDD levels
+   * - PASS, DONE, TONE_REQ
+     - out
+     - latched self-test result, sequence finished, request for the tester's tone, VDDD levels
+   * - VCC, VDDD, GND
+     - supply
+     - 1.62 to 1.98 V analog, 1.08 to 1.32 V logic, ground
+
+Operating conditions
+--------------------
+
+Every figure below holds at the five corners of the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS, HBT, resistors, capacitors
+     - VCC, V
+     - VDDD, V
+     - Temperature, C
+   * - tt
+     - typical
+     - 1.80
+     - 1.20
+     - 27
+   * - slow_cold
+     - ss, wcs, wcs, wcs
+     - 1.62
+     - 1.08
+     - -20
+   * - slow_hot
+     - ss, wcs, bcs, wcs
+     - 1.62
+     - 1.32
+     - 85
+   * - fast_cold
+     - ff, bcs, wcs, bcs
+     - 1.98
+     - 1.08
+     - -20
+   * - fast_hot
+     - ff, bcs, bcs, bcs
+     - 1.98
+     - 1.32
+     - 85
+
+Electrical characteristics
+--------------------------
+
+Conversion gain is measured homodyne: RF and LO at 61 GHz, the RF phase stepped
+in quarter turns, and the IF DC swing read over the last 10 of 200 LO cycles of
+each phase. Transistor figures come from ngspice with the merged core as
+extracted from its layout and the other blocks as schematics with estimated
+wire loads. The noise figure is the model's estimate, because ngspice has no
+periodic noise analysis and its devices are silent in transient.
+
+.. include:: characteristics.rst
+
+The model (``mesrx/model.py``) is a cascade of stage 1 as a two-port from an
+S-parameter run, the merged stage as a conversion gain from a three-phase run
+with the LO running, and the IF buffer as a gain with one pole. Its noise adds
+the RF part from .noise at 61 GHz (stage 1, Q3 and its bias) and the IF part
+from .noise over 1 to 50 MHz with the pair at its crossing. The pair's own
+share of the IF part is weighted by the time the LO spends near its crossings:
+noise at the pair's bases goes with the mean of sech^4 of the LO over 2 V_T,
+and the pair's collector shot noise with the mean of sech^2. Harmonic folding
+of Q3's collector noise is left out.
+
+Test mode
+---------
+
+With TEST_EN high, a rising STROBE starts a sequence. The sequencer steps SEL
+through the three bias senses, then holds the detector's no-tone level and asks
+for the tester's tone. PASS is latched high only if every channel was in the
+window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - SEL
+     - Channel
+     - In window when
+   * - 0
+     - PTAT core current into rhigh and rppd
+     - the core runs at its own current
+   * - 1
+     - stage-1 bias line current into rhigh and rppd
+     - stage 1 is biased
+   * - 2
+     - merged stage's load drop against a replica of Q3 and its feed
+     - Q3 carries its designed current
+   * - 3
+     - detector output less its held no-tone level, shifted 12 mV down
+     - the tone's step carries it above the low edge
+
+The window's edges come from an rppd divider of VCC, at 0.72 and 1.42 of a
+nominal sense, independent of the bias core. A dead or doubled core therefore
+falls outside it.
+
+Timing, in cycles of CLK (1 ns in the testbenches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+   * - STROBE synchroniser, to the start of the sequence (SEL 0)
+     - 3
+   * - each bias sense, settling then the WIN_OK synchroniser
+     - 4 + 2
+   * - detector tracking before HOLD
+     - 4
+   * - HOLD before TONE_REQ
+     - 2
+   * - waiting for the tester's second STROBE (tone present)
+     - up to 2048, then DONE with PASS low
+   * - tone settling then the WIN_OK synchroniser, to DONE
+     - 6 + 2
+
+Further strobes are ignored until DONE. RST_N low or TEST_EN low clears every
+output at once. The tester's tone is -30 dBm at 61 GHz with the LO running, and
+may arrive up to 1 us after TONE_REQ.
+
+Layout
+------
+
+The drawn core holds Q3 (four instances on one degenerated emitter) and its
+bias reference side by side, the switching pair as an A B B A cross with a
+dummy at each end, the interdigitated rsil loads with their dummies, the IF
+filter capacitors and the pair's base resistors. It is drawn by one Magic Tcl
+script from the kit's device cells, passes the kit's DRC deck with no error,
+matches its schematic in LVS, and its extracted netlist (capacitance only) is
+simulated in every channel testbench. The coils stay outside.
+
+.. image:: merged_mixer_layout.png
+
+Main curves
+-----------
+
+The curves are drawn by ``mesrx/sweeps_report.py`` from the runs of
+``make sweeps``, whose table and failures are in ``sweeps.rst``.
+
+.. image:: gain_s11.png
+
+.. image:: compression.png
+
+.. image:: noise.png
+
+.. image:: selftest.png
