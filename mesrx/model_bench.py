@@ -171,7 +171,14 @@ def split_noise(parts, if_side, pair):
 
 def derived_deck(path, header, netlist, root, control=None):
     """A plain bench deck with the corner's models and cells, and optionally another control block."""
-    lines = Path(path).read_text().replace("$ROOT", str(root)).splitlines()
+    lines = []
+    for line in Path(path).read_text().replace("$ROOT", str(root)).splitlines():
+        # a bench's own include files name $ROOT too, so they are read in here
+        words = line.split()
+        if len(words) == 2 and words[0] == ".include" and Path(words[1]).parent == Path(root) / "benches":
+            lines += Path(words[1]).read_text().replace("$ROOT", str(root)).splitlines()
+        else:
+            lines.append(line)
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
     if control is not None:
         text, count = re.subn(r"^\.control\n.*?^\.endc\n", lambda _: control, text, flags=re.S | re.M)

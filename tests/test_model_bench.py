@@ -84,3 +84,14 @@ def test_derived_deck_takes_models_cells_and_control(tmp_path):
     deck.write_text("title\n.end\n")
     with pytest.raises(ModelError):
         derived_deck(deck, "h.spice", "c.spice", "/root", ".control\nac\n.endc\n")
+
+
+def test_derived_deck_reads_the_benches_own_includes(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "part.inc").write_text("adut [a] [b] logic\n.model logic d_cosim sim_args=[\"$ROOT/x.vvp\"]\n")
+    deck = tmp_path / "benches" / "bench.sp"
+    deck.write_text("title\n.include $ROOT/benches/part.inc\n.include $ROOT/cells/top.spice\n.end\n")
+    text = derived_deck(deck, "h.spice", "c.spice", tmp_path)
+    assert f'sim_args=["{tmp_path}/x.vvp"]' in text
+    assert f".include {tmp_path}/cells/top.spice" in text
+    assert "part.inc" not in text
