@@ -18,8 +18,9 @@ SIZE = (5.0, 3.4)
 def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True)
+        # the report's own outputs in doc/ do not count
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+                               capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError):
         return "an unknown commit"
     return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if dirty.stdout.strip() else "")
@@ -160,12 +161,12 @@ def write_report(models, transistors, failures, out, source):
 ======
 
 This page is written by ``make sweeps`` (``mesrx/sweeps_report.py``) from the
-runs in ``build/sweeps`` of {source}. The model takes its parameters from the
-block benches at each corner, on the extracted core, and the merged stage's
+runs in ``build/sweeps``, reported at {source}. The model takes its parameters
+from the block benches at each corner, on the extracted core, and the merged stage's
 compression from a run that drives rf1 alone at five levels. Transistor points
 are the compression bench's own homodyne runs at -40, -25, -22 and -19 dBm.
-Model P1dB takes stage 1 as linear. The noise figure is the model's estimate
-by Friis from .noise.
+Model P1dB takes stage 1 as linear, so it reads high where stage 1 compresses
+first. The noise figure is the model's estimate by Friis from .noise.
 
 .. list-table::
    :header-rows: 1
