@@ -483,6 +483,17 @@ Device noise lines of Verilog-A models
    such as ``_ic`` or ``_body thermal noise``, and fails unless they add up to
    the printed total within 2%.
 
+The project root inside an included file
+   The sweeps run the self-test bench's own deck with the corner's models and
+   cells put in. Its include file for the sequencer names the d_cosim object
+   under $ROOT, which the sign-off tool fills in for its own runs only, so
+   ngspice found no object, the sequencer never moved and the sweep at tt
+   failed (``make sweeps`` of commit 36ae762). Derived decks now read the
+   bench's own include files in, with $ROOT filled. The tt sweep in
+   ``doc/sweeps.rst`` was run again after that fix (commit 4fc2a6c), and the
+   slow_hot and fast_cold sweeps are those of 36ae762, whose code for them did
+   not change.
+
 Saving every node
    The first headroom deck wrote every vector, 525 MB for 14 ns, and its post
    script was killed. The headroom bench now flattens the cells' netlists,
@@ -561,6 +572,19 @@ Headroom at three LO frequencies
    at fast_hot gave 1.463, 1.508 and 1.554 V; an IF follower at fast_cold
    gave 1.551 and 1.491 V at 57 and 61 GHz, before the fixes above), so the
    bench keeps the two band edges and drops 61 GHz.
+
+The model's fault at the end of CI
+   The first ``.ci/run`` with the model (commit 4fc2a6c, clean clone, empty
+   HOME) took 1900 s against a 30 minute budget, though both configurations
+   ended SIGNOFF PASS. The planted faults run after every bench, two runs at a
+   time each, and the model's fault reran the model bench at five corners:
+   423 s at the end with two cores busy, 133 to 180 s a run, most of it the
+   channel's 13 ns homodyne. The model bench now starts the homodyne as four
+   runs side by side, one for each quarter-turn phase held from the start for
+   200 LO cycles (the reading of the homodyne bench's first phase), while the
+   block benches run. The channel gain moved from 22.104 to 22.118 dB at tt and
+   from 16.648 to 16.659 dB at slow_hot, and a model bench run took 44 s with
+   two corners at once (``signoff sim ... model``).
 
 Run time of CI
    One ``.ci/run`` in a clean clone of commit f29b062, with an empty HOME,

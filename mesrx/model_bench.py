@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from mesrx import model
+from mesrx import model, spice
 from mesrx.detector import fit_phases
-from mesrx.homodyne import available_voltage, conversion_gain, segment_means
+from mesrx.homodyne import PHASES_DEG, available_voltage, conversion_gain, segment_means
 from mesrx.netlist import NetlistError, read_subcircuits
 from mesrx.rawfile import RawFileError, read_raw
 from mesrx.spice import SimulationError, fill, run, spiceinit
@@ -23,7 +23,7 @@ RF_BAND = (60.9e9, 61.1e9)
 IF_BAND = (1e6, 50e6)
 SOURCE = 50.0
 
-# homodyne.sp's own timing: four phases of 200 lo cycles, the last 10 averaged
+# homodyne.sp's own reading: the last 10 of 200 lo cycles at each quarter-turn phase
 HOMODYNE_CYCLES = 200
 
 # noise of the rf part: the source, stage 1, the bias and the detector tap; q3's side of the
@@ -318,16 +318,43 @@ def fit_conversion(corner, rf1_per_volt):
     }
 
 
-def channel_homodyne(corner):
-    """Conversion gain of the whole channel from the homodyne bench's own deck."""
-    run(derived_deck(corner.root / "benches" / "homodyne.sp", corner.header, corner.netlist, corner.root),
-        corner.folder, "homodyne")
-    channel = read_raw(corner.folder / "homodyne.raw", ["ifp", "ifn"])
+def homodyne_phase_deck(corner, phase):
+    """The homodyne bench's deck with the RF held at one phase for its first 200 LO cycles."""
+    text = derived_deck(corner.root / "benches" / "homodyne.sp", corner.header, corner.netlist, corner.root)
+    cosine, sine = np.cos(np.radians(phase)), np.sin(np.radians(phase))
+    stop = HOMODYNE_CYCLES / FLO
+    replacements = ((r"^vcosine cw 0 .*$", f"vcosine cw 0 dc {cosine:.6f}"),
+                    (r"^vsine sw 0 .*$", f"vsine sw 0 dc {sine:.6f}"),
+                    (r"^tran 1p \S+ 0 1p$", f"tran 1p {stop * 1e9 + 0.01:.3f}n 0 1p"),
+                    (r"^write homodyne\.raw", f"write homodyne_{phase}.raw"))
+    for pattern, line in replacements:
+        text, count = re.subn(pattern, line, text, flags=re.M)
+        if count != 1:
+            raise ModelError(f"the homodyne deck has no single line for {pattern}")
+    return text
+
+
+def start_homodyne(corner):
+    """The channel's homodyne, one run for each quarter-turn phase, started side by side.
+
+    Each run holds its phase from the start for the bench's 200 LO cycles, as the
+    homodyne bench's first phase does, so the four readings need no stepping.
+    """
+    return [spice.start(homodyne_phase_deck(corner, phase), corner.folder, f"homodyne_{phase}")
+            for phase in PHASES_DEG]
+
+
+def finish_homodyne(corner, started):
+    """Conversion gain of the whole channel from the four phase runs."""
     period = 1 / FLO
-    starts = [k * HOMODYNE_CYCLES * period for k in range(4)]
-    if channel["time"][-1] < 4 * HOMODYNE_CYCLES * period - period / 2:
-        raise ModelError(f"homodyne run ended at {channel['time'][-1]:.4g} s")
-    readings = segment_means(channel["time"], channel["ifp"] - channel["ifn"], starts, period, AVERAGE)
+    end = HOMODYNE_CYCLES * period
+    readings = []
+    for phase, run_started in zip(PHASES_DEG, started):
+        spice.finish(run_started)
+        channel = read_raw(corner.folder / f"homodyne_{phase}.raw", ["ifp", "ifn"])
+        if channel["time"][-1] < end - period / 2:
+            raise ModelError(f"homodyne run at {phase} degrees ended at {channel['time'][-1]:.4g} s")
+        readings += list(segment_means(channel["time"], channel["ifp"] - channel["ifn"], [0.0], period, AVERAGE))
     return conversion_gain(readings, available_voltage(RF_DBM))
 
 
@@ -382,11 +409,16 @@ def fit(corner):
 
 def main():
     corner = Corner(Path.cwd(), os.environ["SIGNOFF_DIR"])
+    started = []
     try:
+        spiceinit(corner.folder)
+        started = start_homodyne(corner)
         parameters = fit(corner)
-        transistors = channel_homodyne(corner)
+        transistors = finish_homodyne(corner, started)
         figures = estimate(parameters, corner.temp_c)
     except (ModelError, SimulationError, RawFileError, NetlistError, ValueError, KeyError) as error:
+        for process, _ in started:
+            process.kill()
         sys.exit(f"model: {error}")
 
     for name, value in report(parameters, figures).items():

@@ -32,16 +32,28 @@ def fill(template, values):
     return text
 
 
-def run(deck_text, folder, name):
-    """Run a deck in batch mode in folder; returns the log text."""
+def start(deck_text, folder, name):
+    """Start a deck in batch mode in folder; finish() waits for it."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    process = subprocess.Popen(["ngspice", "-b", deck.name, "-o", f"{name}.log"], cwd=folder,
+                               stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    return process, deck
+
+
+def finish(started):
+    """Wait for a started deck; returns its log text, or raises on any ngspice error."""
+    process, deck = started
+    code = process.wait()
+    log = deck.with_suffix(".log")
     text = log.read_text() if log.is_file() else ""
     failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
-    if result.returncode != 0 or failed:
-        raise SimulationError(f"{deck}: ngspice exit {result.returncode}; " + "; ".join(failed[:3]))
+    if code != 0 or failed:
+        raise SimulationError(f"{deck}: ngspice exit {code}; " + "; ".join(failed[:3]))
     return text
+
+
+def run(deck_text, folder, name):
+    """Run a deck in batch mode in folder; returns the log text."""
+    return finish(start(deck_text, folder, name))

@@ -95,3 +95,20 @@ def test_derived_deck_reads_the_benches_own_includes(tmp_path):
     assert f'sim_args=["{tmp_path}/x.vvp"]' in text
     assert f".include {tmp_path}/cells/top.spice" in text
     assert "part.inc" not in text
+
+
+def test_homodyne_phase_deck_holds_one_phase(tmp_path):
+    from types import SimpleNamespace
+
+    from mesrx.model_bench import homodyne_phase_deck
+
+    root = Path(__file__).parent.parent
+    corner = SimpleNamespace(root=root, header="h.spice", netlist="c.spice")
+    text = homodyne_phase_deck(corner, 90)
+    assert "vcosine cw 0 dc 0.000000" in text and "vsine sw 0 dc 1.000000" in text
+    assert "tran 1p 3.289n 0 1p" in text and "write homodyne_90.raw" in text
+
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "homodyne.sp").write_text("title\nvsine sw 0 dc 0\ntran 1p 1n 0 1p\n.end\n")
+    with pytest.raises(ModelError):
+        homodyne_phase_deck(SimpleNamespace(root=tmp_path, header="h", netlist="c"), 0)
