@@ -587,14 +587,15 @@ The model's fault at the end of CI
    two corners at once (``signoff sim ... model``).
 
 Run time of CI
-   One ``.ci/run`` in a clean clone of commit f29b062, with an empty HOME,
-   took 1319 s of wall time on 8 cores (the last run, of commit 563d609, took
-   1440 s), against about 55 minutes before the
-   changes above and a 30 minute budget. ``core.toml`` ran beside
-   ``mesrx.toml`` and passed within its first 2 minutes. The table gives each
-   bench's time in that run, taken from its run folders' file times; every
-   ngspice run is one thread and no more runs than cores were started, so
-   these times stand for CPU time.
+   One ``.ci/run`` in a clean clone of commit 5fd5bae, with an empty HOME,
+   took 1664 s of wall time on 8 cores, against a 30 minute budget: 1505 s
+   for the benches and 144 s for the planted faults, which the sign-off tool
+   runs after them. ``core.toml`` ran beside ``mesrx.toml`` and passed within
+   its first 3 minutes. The table gives each bench's time in that run, summed
+   over its runs from their files' times. Each ngspice run is one thread, but
+   the model bench runs up to five at once and the flow uses two cores, and
+   the machine held more runs than cores while they ran, so these sums are
+   upper bounds of CPU time.
 
    .. list-table::
       :header-rows: 1
@@ -606,43 +607,51 @@ Run time of CI
         - All runs, min
       * - detector
         - 15
-        - 317
-        - 77.6
+        - 309
+        - 79.8
+      * - model
+        - 5
+        - 225
+        - 32.1
       * - compression
         - 5
-        - 216
-        - 23.1
+        - 335
+        - 28.6
       * - headroom
         - 5
-        - 186
-        - 18.4
+        - 204
+        - 19.7
       * - selftest
         - 5
-        - 162
-        - 14.3
+        - 203
+        - 15.9
       * - offset
         - 30
-        - 26 to 32 each
-        - 13.9
+        - about 30 each
+        - 15.0
       * - homodyne
         - 5
-        - 102
-        - 10.1
+        - 153
+        - 14.6
       * - bias
         - 90
         - a few each
-        - 4.0
+        - 3.5
+      * - flow
+        - 1
+        - 136
+        - 2.3
       * - sense
         - 5
-        - 8
+        - 10
         - 1.0
       * - power
         - 1
-        - 25
-        - 0.4
-      * - startup, sparam, stability, ifac
-        - 20
-        - 3 or less each
+        - 50
+        - 0.8
+      * - startup, sparam, stability, ifac, selftest_rtl
+        - 21
+        - 4 or less each
         - 0.7
 
 Operating point of one mismatch draw

@@ -203,9 +203,11 @@ Review of the first channel
        (design notes). The channel benches run with a 1 ps step ceiling,
        which moved the homodyne gain by 0.10 dB at tt. The headroom bench
        keeps the LO's band edges, the selftest sequence runs without the LO,
-       and the two configurations run side by side. Every planted fault aims
-       at a short bench: start-up, the sense bench and LVS.
-     - CI wall time, 1319 s in a clean clone (design notes)
+       and the two configurations run side by side. The planted faults aim
+       at short benches: start-up, the sense bench, LVS and the Icarus bench.
+       The model's fault reruns the model bench, whose homodyne runs its
+       four phases side by side.
+     - CI wall time, 1664 s in a clean clone of commit 5fd5bae (design notes)
    * - 16
      - ``make typ`` needed numpy and spicelib, which only the CI script
        installed.
