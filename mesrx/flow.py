@@ -1,4 +1,3 @@
-"""The sequencer through the kit's stock OpenROAD flow, timed at its slow and fast Liberty corners."""
 import argparse
 import os
 import re
@@ -97,7 +96,9 @@ def time_corner(corner, results, work, env):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m mesrx.flow", description=__doc__)
+    parser = argparse.ArgumentParser(
+        prog="python3 -m mesrx.flow",
+        description="The sequencer through the kit's stock OpenROAD flow, timed at its slow and fast Liberty corners.")
     parser.add_argument("--work", type=Path, help="work folder (default $SIGNOFF_DIR, else build/flow)")
     parser.add_argument("--cores", type=int, default=2)
     args = parser.parse_args(argv)

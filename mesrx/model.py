@@ -1,10 +1,3 @@
-"""System model of the mesrx receive channel.
-
-The channel is a cascade in three parts: stage 1 as a two-port loaded by the
-merged stage, the merged stage as a conversion gain from rf1 to the pair's
-collectors, and the IF buffer as a gain with one pole. Noise is an estimate by
-Friis from .noise runs, because ngspice has no periodic noise analysis.
-"""
 import math
 
 import numpy as np
