@@ -29,8 +29,8 @@ HOMODYNE_CYCLES = 200
 # noise of the rf part: the source, stage 1, the bias and the detector tap; q3's side of the
 # merged stage is found from the netlist
 RF_PART = ("rrf", "xlna.", "xbias.", "xdet.", "xle3.")
-IF_PART = ("xif.", "xlo.", "rlop", "rlon")
 LO_PATH = ("xlo.", "rlop", "rlon")
+IF_BUFFER = "xif."
 IF_NETS = {"ifp", "ifn", "bp", "bn"}
 PAIR_BASES = {"bp", "bn"}
 STOP_NETS = {"vcc", "gnd", "0", "vbsw", "x"}
@@ -160,7 +160,7 @@ def split_noise(parts, if_side, pair):
                 groups["rf"] += power
             elif path.startswith(LO_PATH) or name in pair:
                 groups["collector" if part in COLLECTOR_SHOT else "base"] += power
-            elif path.startswith(IF_PART) or merged:
+            elif path.startswith(IF_BUFFER) or merged:
                 groups["steered"] += power
     if groups["source"] <= 0:
         raise ModelError("the source resistor makes no noise")
@@ -313,7 +313,6 @@ def fit_conversion(corner, rf1_per_volt):
     return {
         "merged": model.merged_conversion_gain(fit.b, rf1_per_volt, available_voltage(RF_DBM)),
         "conversion_phase": np.angle(rf1_per_volt) - math.radians(fit.theta0),
-        "merged_offset": fit.a,
         "lo": last_cycles_phasor(record, "lo", stop),
     }
 
@@ -401,8 +400,10 @@ def report(parameters, figures):
 
 
 def fit(corner):
-    """Every parameter of the model from the block benches at one corner."""
-    spiceinit(corner.folder)
+    """Every parameter of the model from the block benches at one corner.
+
+    The caller writes the folder's .spiceinit first: runs may already be reading it.
+    """
     parameters = fit_small_signal(corner)
     return parameters | fit_conversion(corner, parameters["rf1_per_volt"])
 

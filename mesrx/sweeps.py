@@ -10,10 +10,11 @@ import numpy as np
 from mesrx import model
 from mesrx.compression import input_p1db
 from mesrx.detector import fit_phases
+from mesrx.homodyne import segment_means
 from mesrx.model_bench import FLO, Corner, ModelError, derived_deck, estimate, fit, last_cycles_phasor, report
 from mesrx.netlist import NetlistError
 from mesrx.rawfile import RawFileError, read_raw
-from mesrx.spice import SimulationError, run
+from mesrx.spice import SimulationError, run, spiceinit
 
 # rf1 drive for the merged stage's compression: open-circuit amplitude at each level, in V
 DRIVE = (0.05, 0.125, 0.2, 0.275, 0.375)
@@ -45,18 +46,13 @@ def merged_compression(corner):
     record = read_raw(corner.folder / "compression.raw", ["ifx", "ifxn", "rf1"])
     if record["time"][-1] < stop - 1e-12:
         raise ModelError(f"compression run ended at {record['time'][-1]:.4g} s")
-    swing = record["ifx"] - record["ifxn"]
-    window = AVERAGE / FLO
-    amplitudes, outputs = [], []
-    for level in range(len(DRIVE)):
-        readings, rf1 = [], []
-        for k in range(len(PHASES)):
-            end = (level * len(PHASES) + k + 1) * STEP
-            inside = (record["time"] >= end - window) & (record["time"] <= end)
-            readings.append(np.trapezoid(swing[inside], record["time"][inside]) / window)
-            rf1.append(abs(last_cycles_phasor(record, "rf1", end)))
-        amplitudes.append(float(np.mean(rf1)))
-        outputs.append(fit_phases(readings, PHASES).b)
+    count = len(PHASES)
+    ends = [(k + 1) * STEP for k in range(len(DRIVE) * count)]
+    readings = segment_means(record["time"], record["ifx"] - record["ifxn"], [end - STEP for end in ends],
+                             1 / FLO, AVERAGE)
+    rf1 = [abs(last_cycles_phasor(record, "rf1", end)) for end in ends]
+    amplitudes = [float(np.mean(rf1[count * k:count * (k + 1)])) for k in range(len(DRIVE))]
+    outputs = [fit_phases(readings[count * k:count * (k + 1)], PHASES).b for k in range(len(DRIVE))]
     return np.array(amplitudes), np.array(outputs)
 
 
@@ -88,6 +84,7 @@ write s11.raw s_1_1
 def main():
     corner = Corner(Path.cwd(), os.environ["SIGNOFF_DIR"])
     try:
+        spiceinit(corner.folder)
         parameters = fit(corner)
         figures = estimate(parameters, corner.temp_c)
         amplitudes, outputs = merged_compression(corner)
