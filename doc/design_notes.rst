@@ -597,6 +597,11 @@ Run time of CI
    the machine held more runs than cores while they ran, so these sums are
    upper bounds of CPU time.
 
+   The last ``.ci/run``, of commit 316535d in a clean clone with an empty
+   HOME, took 1545 s (1409 s for the benches, 119 s for the faults). Both
+   configurations ended SIGNOFF PASS and every figure in spec/values.csv
+   equalled that of the 5fd5bae run above.
+
    .. list-table::
       :header-rows: 1
       :widths: 30 12 22 22
