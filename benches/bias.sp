@@ -30,6 +30,11 @@ cload ifp ifn 1p
 
 xdut rfin lo_inp lo_inn ifp ifn test_out test_en sel0 sel1 hold win_ok vcc vddd 0 mesrx_channel
 
+* stage-1 law: flat over temperature and scaled by the corner's rppd, read from
+* a copy of the core resistor (5517 ohm at tt)
+vprobe probe 0 1
+xr_probe probe 0 0 rppd w=1u l=21.2u
+
 .control
 set num_threads=1
 op
@@ -43,11 +48,15 @@ let pair_vcb = 1e3*((v(xdut.ifx) + v(xdut.ifxn))/2 - v(xdut.vbsw))
 let q1_vce = v(xdut.xlna.c1) - v(xdut.xlna.e1d)
 let q2_vce = v(xdut.rf1) - v(xdut.xlna.c1)
 let vcas = v(xdut.vcas)
+let q1_law = -4.75*5517*i(vprobe)
+let q1_law_error = 100*(q1_ma/q1_law - 1)
 let vbsw = v(xdut.vbsw)
 echo "load_drop_mv = $&load_drop"
 echo "if_split_mv = $&if_split"
 echo "q3_current_ma = $&q3_ma"
 echo "q1_current_ma = $&q1_ma"
+echo "q1_law_ma = $&q1_law"
+echo "q1_law_error_pct = $&q1_law_error"
 echo "node_x_v = $&node_x"
 echo "q3_vce_v = $&q3_vce"
 echo "pair_vcb_mv = $&pair_vcb"

@@ -2,14 +2,14 @@ mesrx headroom and breakdown
 .include @HEADER@
 .include @NETLIST@
 .include @TOP@
-.param flo=@FLO@ prf_dbm=-19
+.param flo=@FLO@ prf_dbm=@PRF@
 .param vav={sqrt(2*50*1e-3*pow(10,prf_dbm/10))}
 
 * supplies
 vcc vcc 0 {vdd}
 vlogic vddd 0 {vddd}
 
-* rf at the top of the compression sweep, phase stepped in quarter turns every 1.5 ns
+* rf at the largest input, phase stepped in quarter turns every 1.5 ns
 vcosine cw 0 pwl(0 1 1.5n 1 1.52n 0 3n 0 3.02n -1 4.5n -1 4.52n 0)
 vsine sw 0 pwl(0 0 1.5n 0 1.52n 1 3n 1 3.02n 0 4.5n 0 4.52n -1)
 brf rfsrc 0 v={2*vav}*(v(cw)*cos(2*pi*flo*time)+v(sw)*sin(2*pi*flo*time))

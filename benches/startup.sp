@@ -7,10 +7,10 @@ rsupply supply vcc 2
 
 xbias vcc 0 lna lo if det test cas sw sense sense1 ptat_bias
 
-* diode loads, ptat current probed in the lna branch
-vprobe lna lnad 0
-xqlna lnad lnad 0 0 npn13G2 Nx=1
-xqlo lo lo 0 0 npn13G2 Nx=1
+* diode loads, ptat current probed in the lo branch
+xqlna lna lna 0 0 npn13G2 Nx=1
+vprobe lo lod 0
+xqlo lod lod 0 0 npn13G2 Nx=1
 xqif if if 0 0 npn13G2 Nx=1
 xqdet det det 0 0 npn13G2 Nx=1
 xqtest test test 0 0 npn13G2 Nx=1
@@ -19,8 +19,8 @@ xrsense1 sense1 0 0 rppd w=1u l=14.45u
 xccas cas 0 cap_cmim w=36u l=36u
 xcsw sw 0 cap_cmim w=36u l=36u
 
-* designed ptat current, 2.0 mA at 300 K
-bdesign design 0 v = 2.0e-3*(temper + 273.15)/300.15
+* designed ptat current, 0.2 mA at 300 K
+bdesign design 0 v = 0.2e-3*(temper + 273.15)/300.15
 
 .control
 set num_threads=1

@@ -34,8 +34,7 @@ xw_hold_high hold_high gnd cparasitic c=3f
 * nominal at every corner against a window that moves 10% with vcc
 xr_sense0_high isense0 sense0_mid gnd rhigh w=2u l=3.2u    $ 2.25 kohm, 60% of the sense
 xr_sense0_poly sense0_mid gnd gnd rppd w=1u l=5.78u    $ 1.5 kohm
-xr_sense1_high isense1 sense1_mid gnd rhigh w=2u l=3.2u
-xr_sense1_poly sense1_mid gnd gnd rppd w=1u l=5.78u
+xr_sense1 isense1 gnd gnd rppd w=1u l=17.1u    $ 4.45 kohm, sense 1 copies the flat stage-1 line, so rppd alone keeps it level
 xw_sense0 isense0 gnd cparasitic c=5f
 xw_sense1 isense1 gnd cparasitic c=5f
 

@@ -24,11 +24,17 @@ xmstart_kick ptat_gate startup gnd gnd sg13_hv_nmos w=0.5u l=2u ng=1 ad=0.2p as=
 * The split device carries 20 ua of ptat less vbe/r and its copy takes that from 23.6 ua
 * of ptat, so the flat sink receives 3.6 ua of ptat plus vbe/r without an amplifier.
 xmsplit_feed split ptat_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=2 ad=4p as=4p pd=20.8u ps=20.8u $ keeps the split device on at -20 c
-xqsplit split split split_emitter gnd npn13G2 Nx=1
+xqsplit1 split split split_emitter gnd npn13G2 Nx=1 $ four separate instances a side, the copy is a difference of two currents
+xqsplit2 split split split_emitter gnd npn13G2 Nx=1
+xqsplit3 split split split_emitter gnd npn13G2 Nx=1
+xqsplit4 split split split_emitter gnd npn13G2 Nx=1
 xrsplit_emitter split_emitter gnd gnd rppd w=1u l=5u $ light degeneration, more would flatten the vbe slope
 xrsplit split gnd gnd rppd w=0.5u l=161u $ vbe/r share of the flat current
 xmdifference_feed difference ptat_gate vcc vcc sg13_hv_pmos w=11.8u l=2u ng=1 m=2 ad=4.7p as=4.7p pd=24.4u ps=24.4u $ ptat share of the flat current
-xqdifference difference split difference_emitter gnd npn13G2 Nx=1
+xqdifference1 difference split difference_emitter gnd npn13G2 Nx=1
+xqdifference2 difference split difference_emitter gnd npn13G2 Nx=1
+xqdifference3 difference split difference_emitter gnd npn13G2 Nx=1
+xqdifference4 difference split difference_emitter gnd npn13G2 Nx=1
 xrdifference_emitter difference_emitter gnd gnd rppd w=1u l=5u
 xmflat_sink difference difference gnd gnd sg13_hv_nmos w=5u l=2u ng=1 ad=2p as=2p pd=10.8u ps=10.8u $ 12.5 ua unit of the flat sinks
 xmflat_mirror flat_gate difference gnd gnd sg13_hv_nmos w=5u l=2u ng=1 ad=2p as=2p pd=10.8u ps=10.8u
@@ -38,24 +44,18 @@ xmflat_diode flat_gate flat_gate vcc vcc sg13_hv_pmos w=12.5u l=2u ng=1 ad=5p as
 xmsink_feed ptat_sink ptat_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8u
 xmsink_diode ptat_sink ptat_sink gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u $ long for isense at up to vcc
 
-* level feeds
-* vcas sits 0.1 v below vcc at slow_cold, too close for a follower. Both levels are
-* shunt regulators fed from a pmos line at 0.25 ua/sq, which keeps about 80% of its
-* current with 0.09 v across it.
+* level feed
+* vbsw is a shunt regulator fed from a pmos line at 0.25 ua/sq, which keeps about
+* 80% of its current with 0.09 v across it.
 xmfeed_sink feed_gate difference gnd gnd sg13_hv_nmos w=5u l=2u ng=1 ad=2p as=2p pd=10.8u ps=10.8u
 xmfeed_diode feed_gate feed_gate vcc vcc sg13_hv_pmos w=25u l=0.5u ng=1 ad=10p as=10p pd=50.8u ps=50.8u
 
 * cascode level
-* The offset over vbe is r_top times vbe/r_bottom plus a ptat pull, a ratio of
-* resistors with no difference of two large currents in it, so mismatch moves it
-* only through one vbe and the pull's mirror.
-xmcascode_feed vcas feed_gate vcc vcc sg13_hv_pmos w=25u l=0.5u ng=1 m=28 ad=10p as=10p pd=50.8u ps=50.8u $ 350 ua holds the droop under 10 mv at 50 ua
-xrcascode_collector vcas cascode_collector gnd rppd w=2u l=8u $ keeps vce under 1.5 v at slow_cold
-xqcascode cascode_collector cascode_base gnd gnd npn13G2 Nx=2 $ two emitters halve the ohmic droop
-xrcascode_top vcas cascode_base gnd rppd w=1u l=57.9u $ 15 kohm carries vbe/r plus the ptat pull, 0.72 v
-xrcascode_bottom cascode_base gnd gnd rppd w=1u l=112u $ 30 ua of vbe/r, 60% of the top current, cancels the ptat slope
-xmcascode_pulla cascode_base ptat_sink gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u $ 10 ua ptat each
-xmcascode_pullb cascode_base ptat_sink gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u
+* vcas sits a fixed drop below vcc, so q2's vce stays near a vbe plus that drop at
+* every supply and the stage-1 swing at -10 dBm cannot take it past 1.5 V at 1.98 V.
+* The drop is a flat current in rppd, so it follows neither process nor temperature.
+xrcascode vcc vcas gnd rppd w=4u l=7u $ 470 ohm, 0.1 v at 200 ua and q2's base current
+xmcascode_sink vcas difference gnd gnd sg13_hv_nmos w=80u l=2u ng=1 ad=32p as=32p pd=160.8u ps=160.8u $ 200 ua, sixteen flat units
 xccascode vcas gnd cap_cmim w=36u l=36u
 
 * switch level
@@ -69,14 +69,19 @@ xmswitch_pullb switch_base ptat_sink gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p
 xcswitch vbsw gnd cap_cmim w=36u l=36u
 
 * ptat outputs
-xmlna_feed lna_sink ptat_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=10 ad=4p as=4p pd=20.8u ps=20.8u $ 100 ua relay keeps the large lna mirror off the core gate
-xmlna_sink lna_sink lna_sink gnd gnd sg13_hv_nmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8u $ narrow on purpose: its feed leaves saturation at slow_hot and holds q1 below its fT peak
-xmlna_pull lna_gate lna_sink gnd gnd sg13_hv_nmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8u
-xmlna_diode lna_gate lna_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=10 ad=4p as=4p pd=20.8u ps=20.8u
-xmlna ilna lna_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=200 ad=4p as=4p pd=20.8u ps=20.8u $ 2 ma, density of q1
 xmlo ilo ptat_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=20 ad=4p as=4p pd=20.8u ps=20.8u
 xmsense isense ptat_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=8 ad=4p as=4p pd=20.8u ps=20.8u $ 80 ua of core current for sense 0
 xmlna_sense isense1 lna_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=8 ad=4p as=4p pd=20.8u ps=20.8u $ 80 ua copy of the stage-1 line for sense 1
+
+* stage-1 line
+* Q1 takes a copy of the flat current. At 85 C its gain falls once it passes about
+* 1.8 ma an emitter, and a slow part's rppd raises every bias current by 11%, so
+* a ptat q1 would run past its fT peak hot.
+xmlna_feed lna_sink flat_gate vcc vcc sg13_hv_pmos w=12.1u l=2u ng=1 m=7 ad=4.84p as=4.84p pd=25u ps=25u $ 85 ua relay of the flat line keeps the large lna mirror off its gate
+xmlna_sink lna_sink lna_sink gnd gnd sg13_hv_nmos w=10u l=2u ng=1 m=8 ad=4p as=4p pd=20.8u ps=20.8u $ wide, its feed stays saturated at 1.62 V and 85 C
+xmlna_pull lna_gate lna_sink gnd gnd sg13_hv_nmos w=10u l=2u ng=1 m=8 ad=4p as=4p pd=20.8u ps=20.8u
+xmlna_diode lna_gate lna_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=10 ad=4p as=4p pd=20.8u ps=20.8u
+xmlna ilna lna_gate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=200 ad=4p as=4p pd=20.8u ps=20.8u $ 1.6 ma at tt, density of q1
 
 * flat outputs
 xmif iif flat_gate vcc vcc sg13_hv_pmos w=12.5u l=2u ng=1 m=12 ad=5p as=5p pd=25.8u ps=25.8u
@@ -94,6 +99,5 @@ xwflat flat_gate gnd cparasitic c=20f
 xwsink ptat_sink gnd cparasitic c=5f
 xwlna lna_gate gnd cparasitic c=20f
 xwfeed feed_gate gnd cparasitic c=20f
-xwcascode cascode_base gnd cparasitic c=3f
 xwswitch switch_base gnd cparasitic c=3f
 .ends ptat_bias

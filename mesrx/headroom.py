@@ -45,6 +45,7 @@ def main(argv=None):
     parser.add_argument("--top-cell", default="mesrx_channel")
     parser.add_argument("--instance", default="xdut")
     parser.add_argument("--flo", nargs="+", type=float, required=True, help="lo frequencies, one run each, in Hz")
+    parser.add_argument("--prf-dbm", type=float, required=True, help="available rf power at the input, in dBm")
     parser.add_argument("--window", nargs=3, action="append", metavar=("NAME", "BEGIN", "END"), required=True,
                         help="a named time window, in s; give one for each mode")
     args = parser.parse_args(argv)
@@ -65,6 +66,7 @@ def main(argv=None):
                 "NETLIST": netlist,
                 "TOP": top,
                 "FLO": f"{flo:g}",
+                "PRF": f"{args.prf_dbm:g}",
                 "SAVE": save_list(nets),
                 "RAW": f"headroom_{tag}.raw",
             })
