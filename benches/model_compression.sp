@@ -1,16 +1,16 @@
 mesrx model: the merged stage's compression, driven at rf1 with the lo running
 .include @HEADER@
 .include @NETLIST@
-.include @FIXTURE@
+.include @BLOCKS@
+.include @WIRES@
 .param flo=@FLO@
 
-* channel input terminated; rf1 driven through 50 ohm, each level at three phases
+* stage 1 input terminated; rf1 driven through 50 ohm, each level at three phases
 rrf rfin 0 50
 vcosine cw 0 pwl(@COSINE@)
 vsine sw 0 pwl(@SINE@)
 brf rfsrc 0 v=v(cw)*cos(2*pi*flo*time)+v(sw)*sin(2*pi*flo*time)
-rdrive rfsrc drive 50
-cdrive drive rf1 10p
+rdrive rfsrc rf1 50
 
 * lo as the norton twin of 0 dbm available into the fixture's 50 ohm a side
 ilop 0 lo_inp sin(0 {0.632/50} {flo} 0 0 90)

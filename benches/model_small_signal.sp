@@ -2,12 +2,18 @@ mesrx model parameters from small-signal runs, lo frozen
 .include @HEADER@
 .include @NETLIST@
 .include @FIXTURE@
+.include @WIRES@
 
 * rf source, lo and if test currents; each ac run turns one of them on
 vrf rfsrc 0 dc 0 ac 1
 rrf rfsrc rfin 50
 ilo lo_inn lo_inp dc 0 ac 0
 iif ifx ifxn dc 0 ac 0
+
+* lo tank probe, the common mode of lop and lon, and a test current into lop
+elop locm lohalf lop 0 0.5
+elon lohalf 0 lon 0 0.5
+itank 0 lop dc 0 ac 0
 
 * lone resistor for the noise check of the kit's resistor models, its value read at 1 na
 vcheck check_in 0 dc 1 ac 1
@@ -24,6 +30,13 @@ setplot noise2
 print all
 destroy all
 
+* lo path noise at the tank near the lo, as a current into lop
+echo "section lo_noise"
+noise v(locm) itank lin 3 @RF_LOW@ @RF_HIGH@ 1
+setplot noise2
+print inoise_total
+destroy all
+
 * if noise over the if band
 echo "section if_noise"
 noise v(ifp,ifn) iif lin 50 @IF_LOW@ @IF_HIGH@ 1
@@ -38,12 +51,6 @@ print v(check_out)
 destroy all
 noise v(check_out) vcheck lin 1 1e6 1e6
 print onoise_spectrum
-destroy all
-
-* rf to rf1
-echo "section rf_ac"
-ac lin 1 @FLO@ @FLO@
-print v(rf1)
 destroy all
 
 * lo leakage back to rf1

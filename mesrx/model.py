@@ -34,8 +34,46 @@ def input_reflection(s11, s21, s12, s22, gamma_load=1.0):
     return s11 + s12 * s21 * gamma_load / (1 - s22 * gamma_load)
 
 
+def shunt_twoport(impedance, z0=50.0):
+    """S-parameters of an impedance across the line, as (s11, s21, s12, s22)."""
+    y = z0 / impedance
+    return -y / (2 + y), 2 / (2 + y), 2 / (2 + y), -y / (2 + y)
+
+
+def impedance(gamma, z0=50.0):
+    return z0 * (1 + gamma) / (1 - gamma)
+
+
+def driven_reflection(port_voltage, open_circuit):
+    """Input reflection of a port driven from a source of z0, from its voltage.
+
+    The incident wave is half the source's open-circuit voltage, so
+    port_voltage = (open_circuit / 2) (1 + gamma).
+    """
+    return 2 * port_voltage / open_circuit - 1
+
+
+def drive_response(phasors, phases_deg):
+    """Response at drive phase 0 from phasors read with the drive at phases_deg.
+
+    A drive cos(wt - phase) has the phasor exp(-j phase), so each reading is
+    H exp(-j phase) plus what does not follow the drive (the LO's own leakage).
+    Equally spaced phases cancel the latter.
+    """
+    phases = np.radians(np.asarray(phases_deg, dtype=float))
+    rotations = np.exp(1j * phases)
+    if len(phases) < 3 or abs(rotations.sum()) > 1e-9 * len(phases):
+        raise ValueError("the drive phases must be three or more, equally spaced")
+    return complex(np.mean(np.asarray(phasors) * rotations))
+
+
 def cascade_gain(stage1, merged, if_buffer):
-    """Conversion gain, in the homodyne sense, of the three parts in a row."""
+    """Conversion gain, in the homodyne sense, of the three parts in a row.
+
+    stage1 is rf1 over the available source voltage with the merged stage as
+    its load, merged the IF swing at the pair's collectors over the amplitude
+    at rf1, and if_buffer the buffer's voltage gain.
+    """
     return abs(stage1) * merged * if_buffer
 
 
@@ -44,13 +82,11 @@ def if_response(frequency, gain_dc, pole):
     return gain_dc / (1 + 1j * np.asarray(frequency) / pole)
 
 
-def merged_conversion_gain(swing, rf1_per_volt, v_available):
-    """IF swing at the pair's collectors over the 61 GHz amplitude at rf1.
-
-    rf1_per_volt is rf1 over the open-circuit source voltage from an ac run,
-    and the source's open-circuit amplitude is twice v_available.
-    """
-    return swing / (abs(rf1_per_volt) * 2 * v_available)
+def merged_conversion_gain(swing, rf1):
+    """IF swing at the pair's collectors over the 61 GHz amplitude at rf1."""
+    if abs(rf1) <= 0:
+        raise ValueError("no 61 GHz amplitude at rf1")
+    return swing / abs(rf1)
 
 
 # noise
@@ -120,6 +156,16 @@ def if_noise_density(steered, base, collector, weights):
         if not 0 <= weight <= 1:
             raise ValueError(f"{name} weight {weight} is outside 0 to 1")
     return steered + base_weight * base + collector_weight * collector
+
+
+def lo_path_density(current_density, transimpedance):
+    """IF output noise density from noise current into the LO tank near the LO.
+
+    Noise at f_LO + f_IF and at f_LO - f_IF each reach the IF at f_IF with the
+    tank-to-IF transimpedance of a current at f_LO (the homodyne swing over the
+    current's amplitude), so both sidebands add.
+    """
+    return 2 * abs(transimpedance) ** 2 * current_density
 
 
 def dsb_noise_factor(rf_factor, if_density, gain, resistance=50.0):

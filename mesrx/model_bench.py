@@ -9,7 +9,7 @@ import skrf
 
 from mesrx import model, spice
 from mesrx.detector import fit_phases
-from mesrx.homodyne import PHASES_DEG, available_voltage, conversion_gain, segment_means
+from mesrx.homodyne import available_voltage, segment_means
 from mesrx.netlist import NetlistError, read_subcircuits
 from mesrx.rawfile import RawFileError, read_raw
 from mesrx.spice import SimulationError, fill, run, spiceinit
@@ -19,6 +19,12 @@ RF_DBM = -40
 SEGMENT = 2e-9
 PHASES = (0, 120, 240)
 AVERAGE = 10
+EDGE = 20e-12
+
+# the merged stage's own bench: open-circuit drive at rf1 from 50 ohm, near the level that
+# stage 1 gives rf1 at -40 dBm, and the test current into the lo tank
+DRIVE = 0.02
+INJECT = 50e-6
 RF_BAND = (60.9e9, 61.1e9)
 IF_BAND = (1e6, 50e6)
 SOURCE = 50.0
@@ -187,14 +193,6 @@ def derived_deck(path, header, netlist, root, control=None):
     return text
 
 
-TWOPORT_CONTROL = """.control
-set num_threads=1
-sp lin 29 57e9 64e9
-write twoport.raw s_1_1 s_1_2 s_2_1 s_2_2
-.endc
-"""
-
-
 def read_twoport(path):
     raw = read_raw(path, ["s_1_1", "s_1_2", "s_2_1", "s_2_2"])
     s = np.empty((len(raw["frequency"]), 2, 2), dtype=complex)
@@ -241,27 +239,23 @@ class Corner:
         self.netlist = environment["SIGNOFF_NETLIST"]
         self.temp_c = float(environment["SIGNOFF_TEMP"])
         self.common = {"HEADER": self.header, "NETLIST": self.netlist,
-                       "FIXTURE": self.root / "benches" / "stage1_fixture.inc", "FLO": f"{FLO:g}"}
+                       "FIXTURE": self.root / "benches" / "stage1_fixture.inc",
+                       "BLOCKS": self.root / "benches" / "model_blocks.inc",
+                       "WIRES": self.root / "benches" / "model_wires.inc", "FLO": f"{FLO:g}"}
 
     def deck(self, name, values=None):
         return fill(self.root / "benches" / name, self.common | (values or {}))
 
 
 def fit_small_signal(corner):
-    """Stage 1's two-port, the noise groups, the IF path and the LO leakage."""
+    """The noise groups, the IF path and the LO leakage, with the whole rf path in place."""
     if_side, pair = merged_sides(read_subcircuits([corner.netlist]))
-
-    # stage 1 loaded by the merged stage, the stability bench's circuit over the band
-    run(derived_deck(corner.root / "benches" / "stability.sp", corner.header, corner.netlist, corner.root,
-                     TWOPORT_CONTROL), corner.folder, "twoport")
-    network = read_twoport(corner.folder / "twoport.raw")
-
     log = sections(run(corner.deck("model_small_signal.sp", {
         "IFAC": "if_ac.raw",
         "RF_LOW": f"{RF_BAND[0]:g}", "RF_HIGH": f"{RF_BAND[1]:g}",
         "IF_LOW": f"{IF_BAND[0]:g}", "IF_HIGH": f"{IF_BAND[1]:g}",
     }), corner.folder, "small_signal"))
-    missing = {"rf_noise", "if_noise", "resistor", "rf_ac", "lo_ac", "if_ac"} - set(log)
+    missing = {"rf_noise", "lo_noise", "if_noise", "resistor", "lo_ac", "if_ac"} - set(log)
     if missing:
         raise ModelError(f"small-signal sections missing: {', '.join(sorted(missing))}")
 
@@ -275,19 +269,19 @@ def fit_small_signal(corner):
     rf_groups = split_noise(noise_contributions(log["rf_noise"]), if_side, pair)
     bandwidth = IF_BAND[1] - IF_BAND[0]
     if_groups = split_noise(noise_contributions(log["if_noise"]), if_side, pair)
+    tank_current = printed(log["lo_noise"], "inoise_total").real
+    if not tank_current > 0:
+        raise ModelError("no noise current at the lo tank")
 
     leak_bases = printed(log["lo_ac"], "v(xmix.bp)") - printed(log["lo_ac"], "v(xmix.bn)")
     if_ac = read_raw(corner.folder / "if_ac.raw", ["ifx", "ifxn", "ifp", "ifn"])
     core_out = if_ac["ifx"] - if_ac["ifxn"]
     buffer_out = if_ac["ifp"] - if_ac["ifn"]
     return {
-        "network": network,
-        "stage1": model.loaded_voltage_gain(*at_frequency(network, FLO)),
-        "s11_band": np.array([model.input_reflection(s[0, 0], s[1, 0], s[0, 1], s[1, 1]) for s in network.s]),
         "resistor_ratio": resistor_ratio,
         "rf_factor": model.rf_noise_factor(rf_groups["rf"], rf_groups["source"], corner.temp_c),
         "if_density": {name: power / bandwidth for name, power in if_groups.items()},
-        "rf1_per_volt": printed(log["rf_ac"], "v(rf1)"),
+        "tank_density": tank_current**2 / (RF_BAND[1] - RF_BAND[0]),
         "leak_ratio": printed(log["lo_ac"], "v(rf1)") / leak_bases,
         "if_frequency": if_ac["frequency"],
         "if_response": buffer_out,
@@ -297,24 +291,86 @@ def fit_small_signal(corner):
     }
 
 
-def fit_conversion(corner, rf1_per_volt):
-    """The merged stage's conversion from rf1, and the LO at the pair's bases."""
+def fit_stage1(corner):
+    """Stage 1 alone as a two-port, between 50 ohm ports."""
+    run(corner.deck("model_stage1.sp", {"RAW": "stage1.raw"}), corner.folder, "stage1")
+    return read_twoport(corner.folder / "stage1.raw")
+
+
+def staircase(levels, segment=SEGMENT, edge=EDGE):
+    """pwl points that hold each level for one segment, with edges of edge between them."""
+    points = []
+    for k, level in enumerate(levels):
+        points += [(k * segment + (edge if k else 0), level), ((k + 1) * segment, level)]
+    return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+
+
+def start_merged(corner):
+    """The merged stage alone with the LO running, two runs started in the background.
+
+    One drives rf1 at the three phases. The other injects the test current into
+    lop at the same phases with rf1 undriven, because the tank's response is
+    small beside what the drive leaves settling.
+    """
+    off = [0.0] * len(PHASES)
+    cosine = [math.cos(math.radians(p)) for p in PHASES]
+    sine = [math.sin(math.radians(p)) for p in PHASES]
     stop = len(PHASES) * SEGMENT
-    run(corner.deck("model_conversion.sp", {
-        "SEGMENT": f"{SEGMENT * 1e9:g}n", "STOP": f"{stop * 1e9:g}n", "RAW": "conversion.raw",
-    }), corner.folder, "conversion")
-    record = read_raw(corner.folder / "conversion.raw", ["ifx", "ifxn", "xmix.bp", "xmix.bn"])
+    started = []
+    for name, rf, tank in (("merged", (cosine, sine), (off, off)), ("tank", (off, off), (cosine, sine))):
+        started.append(spice.start(corner.deck("model_conversion.sp", {
+            "RF_COSINE": staircase(rf[0]), "RF_SINE": staircase(rf[1]),
+            "TANK_COSINE": staircase(tank[0]), "TANK_SINE": staircase(tank[1]),
+            "DRIVE": f"{DRIVE:g}", "INJECT": f"{INJECT:g}", "STOP": f"{stop * 1e9:g}n", "RAW": f"{name}.raw",
+        }), corner.folder, name))
+    return started
+
+
+def phase_readings(corner, name, nets):
+    """The record of a merged stage run and the means of one IF pair over the last cycles
+    of each phase."""
+    stop = len(PHASES) * SEGMENT
+    record = read_raw(corner.folder / f"{name}.raw", ["ifx", "ifxn", "ifp", "ifn", "rf1", "xmix.bp", "xmix.bn"])
     if record["time"][-1] < stop - 1e-12:
-        raise ModelError(f"conversion run ended at {record['time'][-1]:.4g} s")
-    readings = segment_means(record["time"], record["ifx"] - record["ifxn"],
+        raise ModelError(f"{name} run ended at {record['time'][-1]:.4g} s")
+    positive, negative = nets
+    readings = segment_means(record["time"], record[positive] - record[negative],
                              [k * SEGMENT for k in range(len(PHASES))], 1 / FLO, AVERAGE)
-    fit = fit_phases(readings, PHASES)
+    return record, readings
+
+
+def finish_merged(corner, started):
+    """The merged stage's conversion and input reflection at rf1, the LO at the pair's
+    bases, and the tank-to-IF transimpedance."""
+    for run_started in started:
+        spice.finish(run_started)
+    record, swing = phase_readings(corner, "merged", ("ifx", "ifxn"))
+    _, output = phase_readings(corner, "tank", ("ifp", "ifn"))
+    drive_fit = fit_phases(swing, PHASES)
+    tank_fit = fit_phases(output, PHASES)
+
+    ends = [(k + 1) * SEGMENT for k in range(len(PHASES))]
+    rf1 = model.drive_response([last_cycles_phasor(record, "rf1", end) for end in ends], PHASES)
     record["lo"] = record["xmix.bp"] - record["xmix.bn"]
     return {
-        "merged": model.merged_conversion_gain(fit.b, rf1_per_volt, available_voltage(RF_DBM)),
-        "conversion_phase": np.angle(rf1_per_volt) - math.radians(fit.theta0),
-        "lo": last_cycles_phasor(record, "lo", stop),
+        "merged": model.merged_conversion_gain(drive_fit.b, rf1),
+        "merged_reflection": model.driven_reflection(rf1, DRIVE),
+        "conversion_phase": np.angle(rf1) - math.radians(drive_fit.theta0),
+        "lo": last_cycles_phasor(record, "lo", ends[-1]),
+        "tank_transimpedance": tank_fit.b / INJECT,
     }
+
+
+def load_stage1(network, reflection):
+    """Stage 1 with the merged stage's input across its output, over the band.
+
+    The merged stage's input impedance is known at the LO frequency only and
+    is held over the band.
+    """
+    s11, s21, s12, s22 = model.shunt_twoport(model.impedance(reflection, SOURCE), SOURCE)
+    shunt = np.array([[s11, s12], [s21, s22]])
+    across = skrf.Network(frequency=network.frequency, s=np.tile(shunt, (len(network.f), 1, 1)), z0=SOURCE)
+    return network ** across
 
 
 def homodyne_phase_deck(corner, phase):
@@ -334,27 +390,27 @@ def homodyne_phase_deck(corner, phase):
 
 
 def start_homodyne(corner):
-    """The channel's homodyne, one run for each quarter-turn phase, started side by side.
+    """The channel's homodyne, one run for each of the three phases, started side by side.
 
     Each run holds its phase from the start for the bench's 200 LO cycles, as the
-    homodyne bench's first phase does, so the four readings need no stepping.
+    homodyne bench's first phase does, so the readings need no stepping.
     """
     return [spice.start(homodyne_phase_deck(corner, phase), corner.folder, f"homodyne_{phase}")
-            for phase in PHASES_DEG]
+            for phase in PHASES]
 
 
 def finish_homodyne(corner, started):
-    """Conversion gain of the whole channel from the four phase runs."""
+    """Conversion gain of the whole channel from the phase runs."""
     period = 1 / FLO
     end = HOMODYNE_CYCLES * period
     readings = []
-    for phase, run_started in zip(PHASES_DEG, started):
+    for phase, run_started in zip(PHASES, started):
         spice.finish(run_started)
         channel = read_raw(corner.folder / f"homodyne_{phase}.raw", ["ifp", "ifn"])
         if channel["time"][-1] < end - period / 2:
             raise ModelError(f"homodyne run at {phase} degrees ended at {channel['time'][-1]:.4g} s")
         readings += list(segment_means(channel["time"], channel["ifp"] - channel["ifn"], [0.0], period, AVERAGE))
-    return conversion_gain(readings, available_voltage(RF_DBM))
+    return fit_phases(readings, PHASES).b / available_voltage(RF_DBM)
 
 
 def estimate(parameters, temp_c):
@@ -362,13 +418,16 @@ def estimate(parameters, temp_c):
     gain = model.cascade_gain(parameters["stage1"], parameters["merged"], parameters["if_gain"])
     weights = model.pair_noise_weights(abs(parameters["lo"]), temp_c)
     density = parameters["if_density"]
-    if_density = model.if_noise_density(density["steered"], density["base"], density["collector"], weights)
+    lo_density = model.lo_path_density(parameters["tank_density"], parameters["tank_transimpedance"])
+    pair_density = model.if_noise_density(density["steered"], density["base"], density["collector"], weights)
+    if_density = pair_density + lo_density
     noise_factor = model.dsb_noise_factor(parameters["rf_factor"], if_density, gain)
     leakage = parameters["leak_ratio"] * parameters["lo"]
     offset = model.self_mixing_offset(leakage, parameters["merged"], parameters["conversion_phase"])
     return {
         "gain": gain,
         "weights": weights,
+        "lo_density": lo_density,
         "if_density": if_density,
         "noise_factor": noise_factor,
         "offset": offset * parameters["if_gain"],
@@ -380,6 +439,8 @@ def report(parameters, figures):
     lines = {
         "stage1_gain_db": f"{model.db(parameters['stage1']):.3f}",
         "merged_gain_db": f"{model.db(parameters['merged']):.3f}",
+        "merged_input_re_ohm": f"{model.impedance(parameters['merged_reflection']).real:.2f}",
+        "merged_input_im_ohm": f"{model.impedance(parameters['merged_reflection']).imag:.2f}",
         "if_gain_db": f"{model.db(parameters['if_gain']):.3f}",
         "if_pole_mhz": f"{parameters['if_pole'] / 1e6:.1f}",
         "if_resistance_ohm": f"{parameters['if_resistance']:.1f}",
@@ -393,10 +454,23 @@ def report(parameters, figures):
     }
     for name in ("steered", "base", "collector"):
         lines[f"if_noise_{name}_nv"] = f"{math.sqrt(density[name]) * 1e9:.3f}"
+    lines["tank_noise_pa"] = f"{math.sqrt(parameters['tank_density']) * 1e12:.3f}"
+    lines["tank_transimpedance_ohm"] = f"{parameters['tank_transimpedance']:.2f}"
+    lines["if_noise_lo_path_nv"] = f"{math.sqrt(figures['lo_density']) * 1e9:.3f}"
     lines["nf_dsb_db"] = f"{model.db_power(figures['noise_factor']):.3f}"
     lines["if_offset_self_mixing_mv"] = f"{figures['offset'] * 1e3:.4f}"
     lines["gain_model_db"] = f"{model.db(figures['gain']):.3f}"
     return lines
+
+
+def combine(small_signal, merged, stage1):
+    """The model's parameters from the three benches: stage 1 loaded by the merged stage's input."""
+    loaded = load_stage1(stage1, merged["merged_reflection"])
+    return small_signal | merged | {
+        "network": loaded,
+        "stage1": model.loaded_voltage_gain(*at_frequency(stage1, FLO), gamma_load=merged["merged_reflection"]),
+        "s11_band": np.array([model.input_reflection(s[0, 0], s[1, 0], s[0, 1], s[1, 1]) for s in loaded.s]),
+    }
 
 
 def fit(corner):
@@ -404,8 +478,15 @@ def fit(corner):
 
     The caller writes the folder's .spiceinit first: runs may already be reading it.
     """
-    parameters = fit_small_signal(corner)
-    return parameters | fit_conversion(corner, parameters["rf1_per_volt"])
+    merged = start_merged(corner)
+    try:
+        small_signal = fit_small_signal(corner)
+        stage1 = fit_stage1(corner)
+    except Exception:
+        for process, _ in merged:
+            process.kill()
+        raise
+    return combine(small_signal, finish_merged(corner, merged), stage1)
 
 
 def main():

@@ -27,6 +27,11 @@ def test_friis_refuses_what_is_not_physical():
         model.friis([(2.0, 0.0), (2.0, 1.0)])
 
 
+def test_lo_path_density_over_both_sidebands():
+    assert model.lo_path_density(1e-22, 50.0) == pytest.approx(5e-19)
+    assert model.lo_path_density(1e-22, -100.0) == pytest.approx(2e-18)
+
+
 def test_dsb_noise_of_a_noiseless_rf_part():
     # IF noise equal to the source's converted noise doubles the noise factor
     gain = 12.0
@@ -55,8 +60,40 @@ def test_cascade_gain_multiplies_magnitudes():
 
 
 def test_merged_conversion_gain():
-    # 10 mV available gives 20 mV open circuit; half of it reaches rf1
-    assert model.merged_conversion_gain(0.04, 0.5j, 0.01) == pytest.approx(4.0)
+    assert model.merged_conversion_gain(0.04, 0.01j) == pytest.approx(4.0)
+    assert model.merged_conversion_gain(0.04, -0.02) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        model.merged_conversion_gain(0.04, 0.0)
+
+
+def test_driven_reflection_of_known_loads():
+    # a 50 ohm source into 50, 100 and 25 ohm, and into an open port
+    assert model.driven_reflection(0.5, 1.0) == pytest.approx(0.0)
+    assert model.driven_reflection(2 / 3, 1.0) == pytest.approx(1 / 3)
+    assert model.driven_reflection(1 / 3, 1.0) == pytest.approx(-1 / 3)
+    assert model.driven_reflection(0.02j, 0.02j) == pytest.approx(1.0)
+    assert model.impedance(1 / 3) == pytest.approx(100.0)
+    assert model.impedance(-1 / 3) == pytest.approx(25.0)
+
+
+def test_drive_response_cancels_what_does_not_follow_the_drive():
+    response, leakage = 0.012 * np.exp(-0.5j), 0.004 * np.exp(2.0j)
+    phases = (0, 120, 240)
+    readings = [response * np.exp(-1j * math.radians(p)) + leakage for p in phases]
+    assert model.drive_response(readings, phases) == pytest.approx(response)
+    assert model.drive_response(readings[::-1], phases[::-1]) == pytest.approx(response)
+    with pytest.raises(ValueError):
+        model.drive_response(readings[:2], phases[:2])
+    with pytest.raises(ValueError):
+        model.drive_response(readings, (0, 90, 180))
+
+
+def test_shunt_twoport_halves_a_matched_line():
+    # 50 ohm across a 50 ohm line
+    s11, s21, s12, s22 = model.shunt_twoport(50.0)
+    assert (s11, s21, s12, s22) == pytest.approx((-1 / 3, 2 / 3, 2 / 3, -1 / 3))
+    # 100 ohm across the line takes 2/3 of the open-circuit voltage
+    assert model.loaded_voltage_gain(*model.shunt_twoport(100.0)) == pytest.approx(4 / 3)
 
 
 def test_pair_noise_weights_for_a_large_lo():

@@ -1,9 +1,12 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
+import skrf
 
-from mesrx.model_bench import (ModelError, derived_deck, merged_sides, noise_contributions, printed,
-                               sections, split_noise)
+from mesrx import model
+from mesrx.model_bench import (FLO, ModelError, combine, derived_deck, estimate, merged_sides, noise_contributions,
+                               printed, sections, split_noise, staircase)
 from mesrx.netlist import read_subcircuits
 
 CASES = Path(__file__).parent / "cases"
@@ -112,3 +115,75 @@ def test_homodyne_phase_deck_holds_one_phase(tmp_path):
     (tmp_path / "benches" / "homodyne.sp").write_text("title\nvsine sw 0 dc 0\ntran 1p 1n 0 1p\n.end\n")
     with pytest.raises(ModelError):
         homodyne_phase_deck(SimpleNamespace(root=tmp_path, header="h", netlist="c"), 0)
+
+
+def stage1_network(s21=3.0 * np.exp(-2.0j), s22=0.3 + 0.2j):
+    frequency = skrf.Frequency(57, 64, 29, unit="ghz")
+    s = np.zeros((len(frequency.f), 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1] = 0.1, 0.01, s21, s22
+    return skrf.Network(frequency=frequency, s=s, z0=50.0)
+
+
+def block_parameters(stage1=None, merged=4.0, reflection=-0.2 - 0.4j, tank_density=0.0):
+    small_signal = {
+        "if_gain": 0.9, "rf_factor": 2.0, "leak_ratio": 0.01,
+        "if_density": {"steered": 1e-17, "base": 1e-15, "collector": 1e-16},
+        "tank_density": tank_density,
+    }
+    merged_fit = {"merged": merged, "merged_reflection": reflection, "conversion_phase": 0.3,
+                  "lo": 0.5 + 0j, "tank_transimpedance": 60.0}
+    return combine(small_signal, merged_fit, stage1 or stage1_network())
+
+
+def test_cascade_of_known_blocks():
+    # a unilateral stage 1 of s21 2 into a matched output, loaded by 100 ohm
+    s21, reflection = 2.0, 1 / 3
+    parameters = block_parameters(stage1_network(s21=s21, s22=0.0), reflection=reflection)
+    assert abs(parameters["stage1"]) == pytest.approx(s21 * (1 + reflection))
+    assert estimate(parameters, 27.0)["gain"] == pytest.approx(s21 * (1 + reflection) * 4.0 * 0.9)
+
+
+@pytest.mark.parametrize("factor", [1.3, 0.7])
+def test_stage1_gain_moves_the_model_by_its_factor(factor):
+    base = estimate(block_parameters(), 27.0)["gain"]
+    off = estimate(block_parameters(stage1_network(s21=factor * 3.0 * np.exp(-2.0j))), 27.0)["gain"]
+    assert off / base == pytest.approx(factor, rel=1e-9)
+
+
+@pytest.mark.parametrize("factor", [1.3, 0.7])
+def test_merged_gain_moves_the_model_by_its_factor(factor):
+    base = estimate(block_parameters(), 27.0)["gain"]
+    off = estimate(block_parameters(merged=factor * 4.0), 27.0)["gain"]
+    assert off / base == pytest.approx(factor, rel=1e-9)
+
+
+def test_merged_reflection_loads_stage1():
+    # with s22 not zero the load enters through 1 - s22 gamma as well
+    s22, reflection = 0.3 + 0.2j, -0.2 - 0.4j
+    expected = 3.0 * (1 + reflection) / (1 - s22 * reflection)
+    assert abs(block_parameters(reflection=reflection)["stage1"]) == pytest.approx(abs(expected))
+    assert abs(block_parameters(reflection=0.0)["stage1"]) == pytest.approx(3.0)
+
+
+def test_loaded_network_matches_the_gain_at_the_lo():
+    parameters = block_parameters()
+    network = parameters["network"]
+    index = int(np.argmin(abs(network.f - FLO)))
+    s = network.s[index]
+    assert model.loaded_voltage_gain(s[0, 0], s[1, 0], s[0, 1], s[1, 1]) == pytest.approx(parameters["stage1"])
+
+
+def test_lo_path_noise_enters_the_noise_factor():
+    quiet = estimate(block_parameters(), 27.0)
+    # a tank current whose IF share equals the source's converted noise adds exactly 1
+    gain = quiet["gain"]
+    share = model.thermal_density(50.0) * gain**2 / 2
+    tank = share / (2 * 60.0**2)
+    noisy = estimate(block_parameters(tank_density=tank), 27.0)
+    assert noisy["noise_factor"] - quiet["noise_factor"] == pytest.approx(1.0)
+    assert noisy["lo_density"] == pytest.approx(share)
+
+
+def test_staircase_holds_each_level():
+    points = [float(word) for word in staircase([1.0, -0.5], segment=2e-9, edge=20e-12).split()]
+    assert points == pytest.approx([0, 1.0, 2e-9, 1.0, 2.02e-9, -0.5, 4e-9, -0.5])
