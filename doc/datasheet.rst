@@ -104,15 +104,27 @@ periodic noise analysis and its devices are silent in transient.
 
 .. include:: characteristics.rst
 
-The model (``mesrx/model.py``) is a cascade of stage 1 as a two-port from an
-S-parameter run, the merged stage as a conversion gain from a three-phase run
-with the LO running, and the IF buffer as a gain with one pole. Its noise adds
-the RF part from .noise at 61 GHz (stage 1, Q3 and its bias) and the IF part
-from .noise over 1 to 50 MHz with the pair at its crossing. The pair's own
-share of the IF part is weighted by the time the LO spends near its crossings:
-noise at the pair's bases goes with the mean of sech^4 of the LO over 2 V_T,
-and the pair's collector shot noise with the mean of sech^2. Harmonic folding
-of Q3's collector noise is left out.
+The model (``mesrx/model.py``) is a cascade of three blocks, each
+characterised on its own testbench at the corner. Stage 1 is a two-port from
+an S-parameter run between 50 ohm ports, with nothing on its output. The
+merged stage, with the detector tap that shares rf1, is driven at rf1 from
+50 ohm with stage 1 cut away and the LO running, at three RF phases a third of
+a turn apart. That run gives its conversion gain from rf1 and its input
+reflection. The IF buffer is a gain with one pole. Stage 1's gain to rf1 is
+its two-port loaded by the merged stage's reflection, so the cascade predicts
+the channel's gain rather than repeating it.
+
+The noise adds the RF part from .noise at 61 GHz (stage 1, Q3 and its bias)
+and the IF part from .noise over 1 to 50 MHz with the pair at its crossing.
+The pair's own share of the IF part is weighted by the time the LO spends near
+its crossings: noise at the pair's bases goes with the mean of sech^4 of the
+LO over 2 V_T, and the pair's collector shot noise with the mean of sech^2.
+Noise of the LO path near 61 GHz moves node X, and the current into X's
+capacitance is switched to the IF. It enters as the noise current into the LO
+tank from .noise (common mode of lop and lon, pair frozen), times the
+tank-to-IF transimpedance from a run with a test current at 61 GHz and the LO
+running, from both sidebands. Harmonic folding of Q3's and the RF path's
+noise is left out (estimated at 0.003 of noise factor).
 
 Test mode
 ---------

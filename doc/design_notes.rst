@@ -397,6 +397,27 @@ A time-average weight for the crossing noise
    weighted by the mean of sech^4 (4.9% at tt) and the pair's collector shot
    noise by the mean of sech^2 (7.4%).
 
+LO path noise near 61 GHz
+   The estimate left out noise of the LO path near the LO frequency. Noise at
+   the LO tank moves node X at 61 GHz, and the current into X's capacitance
+   is switched to the IF with the rest of Q3's current. The pair is
+   symmetric, so a current into lon reaches the IF as the same current into
+   lop does (50 uA at slow_hot gave 67.9 ohm at 252.3 degrees into lop and
+   68.0 ohm at 251.4 degrees into lon, scratch runs of the model's deck), and
+   only the sum of the two counts. The model bench takes the noise current
+   into the tank from .noise at the common mode of lop and lon with the pair
+   frozen, and the tank-to-IF transimpedance from a run of the merged stage
+   with a 50 uA test current at 61 GHz into lop and the LO running, and
+   counts both sidebands. At slow_hot the tank carries 28.9 pA/sqrt(Hz),
+   about the collector shot noise of the LO buffer's tail current, the
+   transimpedance to the IF output is 67.9 ohm with the extracted core, and
+   the term adds 2.78 nV/sqrt(Hz) at the IF and 0.41 to the noise factor
+   (model bench at slow_hot). The estimate there is 9.08 dB, against 8.85 dB
+   from the same run's figures without the term, so the 9 dB stretch row is
+   not met. Harmonic folding of Q3's and the RF path's noise was put at
+   0.003 of noise factor in the review of the signed-off channel and stays
+   out; it was not recomputed.
+
 IF offset
 ---------
 
@@ -467,6 +488,105 @@ Comparisons in ngspice control scripts
 
 Measurement code
 ----------------
+
+The model's gain agreement compared the channel with itself
+   The merged stage's conversion was the IF swing of a run driven at the
+   channel input, divided by the AC gain to rf1 of the same circuit, and the
+   cascade multiplied it by stage 1's gain from S-parameters of that circuit
+   with the merged stage on rf1. The two stage-1 factors cancelled (they
+   agreed to 1.00000002 at slow_hot), so model_gain_agreement compared the
+   channel with a near copy of itself and could not fail on stage 1 or on the
+   merged stage. Each block now has its own testbench at the corner. Stage 1
+   is a two-port between 50 ohm ports with nothing on its output. The merged
+   stage, with the detector tap that shares rf1, is driven at rf1 from 50 ohm
+   with stage 1 cut away and the LO running, which gives its conversion from
+   rf1 and its input reflection. The cascade loads stage 1's two-port with
+   that reflection. The table gives the result at each corner (model bench,
+   extracted core).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Stage 1 to rf1, dB
+        - Merged stage from rf1, dB
+        - IF buffer, dB
+        - Model, dB
+        - Transistors, dB
+        - Difference, dB
+        - Noise figure, dB
+      * - tt
+        - 9.528
+        - 13.447
+        - -0.808
+        - 22.167
+        - 22.122
+        - 0.044
+        - 6.087
+      * - slow_hot
+        - 5.295
+        - 12.493
+        - -1.137
+        - 16.651
+        - 16.694
+        - 0.043
+        - 9.084
+      * - fast_cold
+        - 12.285
+        - 14.352
+        - -0.623
+        - 26.015
+        - 25.967
+        - 0.048
+        - 4.523
+      * - fast_hot
+        - 10.691
+        - 14.342
+        - -0.761
+        - 24.272
+        - 24.223
+        - 0.049
+        - 5.975
+      * - slow_cold
+        - 7.928
+        - 12.174
+        - -0.895
+        - 19.208
+        - 19.216
+        - 0.008
+        - 6.530
+
+   Stage 1's gain is to rf1 from the available source voltage, with the
+   merged stage's reflection as its load. The merged stage's input at 61 GHz
+   is 24 to 27 ohm in series with 44 to 62 ohm of capacitive reactance over
+   the corners. The transistor figure is the channel's homodyne at three
+   phases a third of a turn apart. The benches leave out the test block's
+   load sense on the pair's collectors, which the channel's homodyne
+   includes. With the
+   planted fault that draws stage 1's load resistor at a tenth of its length,
+   the model gave 8.11 dB against the transistors' 7.85 dB at tt, and its
+   noise figure 16.60 dB (model bench on a scratch copy with the fault
+   applied).
+
+The model's fixture left out the channel's wire loads
+   The LO at the pair's bases read 0.449 V at tt in the model's fixture
+   (model bench of commit 0a48d90) against 0.498 V in the channel (scratch
+   copy of the homodyne bench with the bases saved), because the fixture lacked the estimated wire loads that
+   the channel adds on its own lines, 4 fF each on lop and lon among them. A
+   low LO overstates the time the pair spends near its crossings, and with it
+   the crossing noise. The model's benches now add the channel's wire loads,
+   and the merged stage's own bench reads 0.498 V at tt.
+
+A small tank reading behind a large one
+   The first merged-stage run drove rf1 for three segments and then injected
+   20 uA into lop for three more. The IF was still settling from the drive
+   when the tank segments were read (the first of them moved 0.42 mV in its
+   last 0.5 ns, against a tank response of 1.2 mV), and the transimpedance
+   read 440 ohm 0.6 ns into the segments and 60.7 ohm at 2 ns (scratch
+   reading of a model bench run at tt). The test current now has a run of
+   its own at 50 uA, beside the drive's. With the current first in the run,
+   20 and 100 uA gave 59.2 and 60.3 ohm at tt (scratch runs), so the reading
+   is linear at these levels.
 
 Truncated raw files read without complaint
    spicelib opens a truncated binary raw file and fails only when a vector is
@@ -585,6 +705,20 @@ The model's fault at the end of CI
    block benches run. The channel gain moved from 22.104 to 22.118 dB at tt and
    from 16.648 to 16.659 dB at slow_hot, and a model bench run took 44 s with
    two corners at once (``signoff sim ... model``).
+
+The model's own blocks at the old cost
+   The merged stage's own bench and the tank's test current take two runs of
+   6 ns of the model's fixture where the old model had one. To hold the
+   bench's cost, the model's copy of the channel's homodyne runs three phases
+   a third of a turn apart instead of four quarter turns, read with the fit
+   of the compression bench. The channel gain at tt moved from 22.118 to
+   22.122 dB. At slow_hot a homodyne phase took 31.7 s of CPU, the rf1
+   drive and the tank run 33.7 and 35.0 s, and the small-signal run 4.0 s,
+   against 33.3 s for the old conversion run and 4.6 s for the old
+   small-signal run (scratch copies of the bench's decks, one core each, two
+   at a time). The runs add up to 169 s against 166 s before. Both merged
+   stage runs start beside the homodyne, so the longest chain is still one
+   run of about 35 s.
 
 Run time of CI
    One ``.ci/run`` in a clean clone of commit 5fd5bae, with an empty HOME,

@@ -232,3 +232,41 @@ Review of the first channel
        against 3 fF of estimated wiring.
      - ``signoff extract signoff/core.toml merged_mixer``; every channel
        bench simulates the extracted core
+
+Review of the signed-off channel
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 19
+     - The model's gain agreement could not fail on stage 1 or on the merged
+       stage. Both stage-1 factors came from the same circuit and cancelled
+       (1.00000002 at slow_hot), so the model repeated the fixture's own
+       homodyne.
+     - serious
+     - Each block has its own testbench: stage 1 a two-port with nothing on
+       its output, the merged stage driven at rf1 from 50 ohm with stage 1
+       cut away, which gives its conversion and input reflection. Stage 1's
+       two-port is loaded by that reflection. The model lands within
+       0.05 dB of the transistors at every corner.
+     - model bench at every corner, row model_gain_agreement; pytest cases
+       in which a stage-1 or merged-stage gain off by a known factor moves
+       the model's gain by that factor
+   * - 20
+     - The noise estimate left out noise of the LO path near 61 GHz, which
+       moves node X and is switched to the IF.
+     - moderate
+     - The LO path's term: the noise current into the tank (common mode of
+       lop and lon, pair frozen) times the tank-to-IF transimpedance from a
+       run, over both sidebands. Harmonic folding (0.003 of noise factor)
+       stays out. The estimate at slow_hot is 9.08 dB, so the stretch row
+       is unmet and listed as pending.
+     - model bench at every corner, rows noise_figure and
+       noise_figure_stretch
