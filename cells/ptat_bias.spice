@@ -66,6 +66,14 @@ xrswitch_top vbsw switch_base gnd rppd w=1u l=48.5u $ 12.6 kohm, 0.59 v over the
 xrswitch_bottom switch_base gnd gnd rppd w=1u l=110.5u $ 30 ua of vbe/r
 xmswitch_pulla switch_base ptat_sink gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u $ 10 ua ptat each
 xmswitch_pullb switch_base ptat_sink gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u
+* A third pull starts once vcc exceeds a pmos and an nmos vgs, near 1.6 V, and lifts vbsw
+* by about 0.1 V at 1.98 V, where the load drop is largest. At -10 dBm node x then stays
+* high enough to hold the pair under 1.5 V of vce. Slow corners, at 1.62 V and with high
+* thresholds, see almost none of it.
+xrswitch_supply vcc switch_drop gnd rppd w=1u l=181u $ 47 kohm, 8 ua at 1.98 V
+xmswitch_level switch_ref switch_ref switch_drop vcc sg13_hv_pmos w=4u l=2u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
+xmswitch_ref switch_ref switch_ref gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u
+xmswitch_pull switch_base switch_ref gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u
 xcswitch vbsw gnd cap_cmim w=36u l=36u
 
 * ptat outputs
@@ -97,6 +105,7 @@ xwsplit split gnd cparasitic c=5f
 xwdifference difference gnd cparasitic c=10f
 xwflat flat_gate gnd cparasitic c=20f
 xwsink ptat_sink gnd cparasitic c=5f
+xwswitch_ref switch_ref gnd cparasitic c=3f
 xwlna lna_gate gnd cparasitic c=20f
 xwfeed feed_gate gnd cparasitic c=20f
 xwswitch switch_base gnd cparasitic c=3f
