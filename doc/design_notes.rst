@@ -461,6 +461,19 @@ Sequencer at 1 ns on the slow corner
    uncertainty, because the clock is the tester's and no on-chip source adds
    jitter to it.
 
+Strobe high at the release started a sequence
+   The strobe synchroniser and its edge stages were cleared to zero, so a
+   STROBE already high when TEST_EN or RST_N rose looked like a rise and
+   started a sequence. They now reset to one, and a sequence needs the strobe
+   to fall and rise after the release. The sequencer's Icarus bench holds
+   STROBE high through both releases and checks that nothing starts for 40
+   cycles, then that one good sequence follows a fall and a rise. Yosys maps
+   the ten set flops to reset flops with an inverter at D and Q. The critical
+   path stays from the tone wait to the SEL stop, off the strobe, and the
+   slow corner's setup slack went from 23.6 to 27 ps (flow bench, both
+   versions), with hold 99.5 ps slow and 57.9 ps fast and no routing
+   violation.
+
 Comparisons in ngspice control scripts
    ``>`` in a ``.control`` section is an output redirect, so ``let x = a > b``
    wrote a file and returned a voltage. The decks compare with ``gt``.

@@ -232,3 +232,26 @@ Review of the first channel
        against 3 fF of estimated wiring.
      - ``signoff extract signoff/core.toml merged_mixer``; every channel
        bench simulates the extracted core
+
+Review of the signed-off channel
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 25
+     - A STROBE already high when TEST_EN rises started a sequence without
+       an edge.
+     - minor
+     - The strobe synchroniser and its edge stages reset to one, so only a
+       rise after the release starts a sequence. Synthesis maps them to
+       reset flops with inverters, and the slow corner's setup slack stayed
+       at 27 ps (flow bench).
+     - selftest_rtl bench, STROBE held high through the release of TEST_EN
+       and of RST_N, then a fall and a rise

@@ -139,7 +139,7 @@ module selftest #(
 
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
-            strobe_first <= 1'b0;
+            strobe_first <= 1'b1;
             window_sync <= '0;
         end else begin
             strobe_first <= strobe;
@@ -164,20 +164,20 @@ module selftest #(
     for (genvar c = 0; c < STROBE_COPIES; c++) begin : strobe_copy
         (* keep *)
         always_ff @(posedge clk or negedge run_n) begin
-            if (!run_n) strobe_now[c] <= 1'b0;
+            if (!run_n) strobe_now[c] <= 1'b1;
             else strobe_now[c] <= strobe_first;
         end
     end
 
     (* keep *)
     always_ff @(posedge clk or negedge run_n) begin
-        if (!run_n) strobe_idle <= 1'b0;
+        if (!run_n) strobe_idle <= 1'b1;
         else strobe_idle <= strobe_now[AT_START];
     end
 
     (* keep *)
     always_ff @(posedge clk or negedge run_n) begin
-        if (!run_n) strobe_wait <= 1'b0;
+        if (!run_n) strobe_wait <= 1'b1;
         else strobe_wait <= strobe_now[AT_START];
     end
 

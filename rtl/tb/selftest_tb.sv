@@ -12,6 +12,7 @@ module selftest_tb;
     localparam int ANSWER_DELAY   = 1;
     localparam int LATE_DELAY     = TIMEOUT_CYCLES - 8;
     localparam int CLEAR_CYCLES   = 5;
+    localparam int QUIET_CYCLES   = 40;
 
     // tester's answer to TONE_REQ
     typedef enum {TONE, QUIET, SILENT} answer_t;
@@ -245,6 +246,37 @@ module selftest_tb;
         check(held, "outputs not idle while cleared or after release");
     endtask
 
+    // STROBE held high across the release must not start a sequence, only a rise after it
+    task automatic held_strobe(string name, bit by_reset);
+        bit held;
+
+        case_name = name;
+        good = 4'b1111;
+        tone = 1'b0;
+        @(negedge clk);
+        strobe = 1'b1;
+        if (by_reset) rst_n = 1'b0;
+        else test_en = 1'b0;
+        repeat (CLEAR_CYCLES) @(negedge clk);
+        check(cleared(), "outputs not cleared with the strobe high");
+
+        rst_n = 1'b1;
+        test_en = 1'b1;
+        held = 1'b1;
+        repeat (QUIET_CYCLES) begin
+            @(negedge clk);
+            held &= cleared();
+        end
+        check(held, "a strobe high through the release started a sequence");
+
+        strobe = 1'b0;
+        repeat (STROBE_CYCLES) begin
+            @(negedge clk);
+            held &= cleared();
+        end
+        check(held, "outputs not idle after the held strobe fell");
+    endtask
+
     initial begin
         #200us;
         $display("FAIL %s: simulation limit reached", case_name);
@@ -294,6 +326,14 @@ module selftest_tb;
         clear(1'b1);
         run_sequence("good part after rst_n", 4'b1111, TONE, ANSWER_DELAY, 1'b0, 1'b1, length);
         check(length == reference_length, "sequence length after rst_n");
+
+        held_strobe("strobe high as test_en rises", 1'b0);
+        run_sequence("good part after a held strobe", 4'b1111, TONE, ANSWER_DELAY, 1'b0, 1'b1, length);
+        check(length == reference_length, "sequence length after a held strobe");
+        held_strobe("strobe high as rst_n rises", 1'b1);
+        run_sequence("good part after a held strobe at reset", 4'b1111, TONE, ANSWER_DELAY, 1'b0, 1'b1,
+                     length);
+        check(length == reference_length, "sequence length after a held strobe at reset");
 
         case_name = "test_en low after pass";
         check(pass === 1'b1 && done === 1'b1, "no PASS and DONE to clear");
