@@ -8,9 +8,11 @@ DEPS := build/python.stamp
 
 .PHONY: typ test pytest signoff cosim layout corners deps core model selftest sweeps clean
 
+# the table reads this run's values, which signoff writes under its emptied out folder
+TYP := build/typ
 typ: $(DEPS) $(COSIM) $(LAYOUT)
-	signoff sim signoff/mesrx.toml homodyne sparam model --corner tt -j 3
-	@echo "tags: conversion_gain_db and s11_max_db transistors (merged_mixer extracted from its layout, every other block schematic); model nf_dsb_db is the model's noise estimate by Friis from .noise"
+	signoff sim signoff/mesrx.toml homodyne sparam model --corner tt -j 3 --out $(TYP)
+	@$(PYTHON) -m mesrx.typ_table $(TYP)/spec/values.csv signoff/mesrx.toml
 
 test: pytest signoff
 
