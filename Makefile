@@ -8,11 +8,11 @@ DEPS := build/python.stamp
 
 .PHONY: typ test pytest signoff cosim layout corners deps core model selftest sweeps clean
 
-# the table reads this run's values, which signoff writes under its emptied out folder
+# the table reads the values and netlists that this run wrote into its emptied out folder
 TYP := build/typ
 typ: $(DEPS) $(COSIM) $(LAYOUT)
 	signoff sim signoff/mesrx.toml homodyne sparam model --corner tt -j 3 --out $(TYP)
-	@$(PYTHON) -m mesrx.typ_table $(TYP)/spec/values.csv signoff/mesrx.toml
+	@$(PYTHON) -m mesrx.typ_table $(TYP)
 
 test: pytest signoff
 
