@@ -405,35 +405,57 @@ The IF offset misses its stretch limit
    so 3 sigma is about 30 mV against 10 mV (offset bench, core with 1 kohm
    base resistors). With one block's mismatch at a time the switching pair
    gave 7.6 mV rms, the LO buffer 6.0 and the IF followers 5.2 (6 seeds each,
-   scratch runs). Three attempts were made, each with 12 seeds at tt.
+   scratch runs). Four attempts were made at tt, each recorded in a page of
+   its own: ``doc/if_offset/attempt-1.rst``, ``attempt-2.rst``,
+   ``attempt-3.rst`` and ``attempt-4.rst``.
 
    .. list-table::
       :header-rows: 1
 
       * - Attempt
         - Change
+        - Seeds
         - Sigma, mV
         - Against
       * - 1
         - twice the instances in the pair, the LO buffer and the followers
+        - 12
         - 6.1
         - 10.0
       * - 2
         - eight follower instances a side
+        - 12
         - 9.82
         - 9.98
       * - 3
         - as 2, with three LO buffer pair instances a side and a 3 mA tail
+        - 12
         - 9.45
         - 9.98
+      * - 4
+        - 1 kohm rsil from VCC into node X, half of Q3's current at tt
+        - 30
+        - 7.92
+        - 10.39
 
-   Attempts 2 and 3 used the schematic core. Attempt 3 raised the highest VCE
+   Attempts 2 to 4 used the schematic core. Attempt 3 raised the highest VCE
    to 1.611 V at fast_hot (headroom bench), past the 1.5 V limit, because the
    larger LO swing lands on the LO buffer's own pair. Each npn13G2 instance
    draws its area alone at 10%, so a sigma of 3.3 mV needs several times the
    instances in the pair and the LO buffer. Their capacitance at node X and on
    the LO tank sets how fast the pair hands over at 61 GHz, so none of these
-   was kept and the row stays unmet, with the kept design's figure.
+   was kept.
+
+   Attempt 4 added no instance. The bleed cuts the pair's DC current, and so
+   the offset of the pair's and the LO buffer's duty-cycle error, without
+   cutting Q3's transconductance. Its 3 sigma figure was +25.13 mV against
+   -31.32 mV without it (offset bench at tt, 30 seeds each, scratch copies),
+   because the followers' share is left as it was. With half the load drop,
+   the pair reached 1.515 V VCE at fast_cold (headroom bench), the load drop
+   spread rose to 0.106 sigma over mean at slow_cold (bias bench, 30 seeds),
+   and sense 2 read 0.099 V against a window from 0.215 V at tt (sense bench),
+   all on the schematic core. The bleed was not drawn or kept, and the row
+   stays unmet, with the kept design's figure.
 
 Logic and co-simulation
 -----------------------
