@@ -62,16 +62,14 @@ xccascode vcas gnd cap_cmim w=36u l=36u
 xmswitch_feed vbsw feed_gate vcc vcc sg13_hv_pmos w=25u l=0.5u ng=1 m=11 ad=10p as=10p pd=50.8u ps=50.8u $ 137 ua for 20 ua of load
 xrswitch_collector vbsw switch_collector gnd rppd w=2u l=16u
 xqswitch switch_collector switch_base gnd gnd npn13G2 Nx=2
-xrswitch_top vbsw switch_base gnd rppd w=1u l=48.5u $ 12.6 kohm, 0.59 v over the shunt vbe
+xrswitch_top vbsw switch_base gnd rppd w=1u l=31.4u $ 8.15 kohm
 xrswitch_bottom switch_base gnd gnd rppd w=1u l=110.5u $ 30 ua of vbe/r
 xmswitch_pulla switch_base ptat_sink gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u $ 10 ua ptat each
 xmswitch_pullb switch_base ptat_sink gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u
-* A third pull starts once vcc exceeds a pmos and an nmos vgs, near 1.6 V, and lifts vbsw
-* by about 0.1 V at 1.98 V, where the load drop is largest. At -10 dBm node x then stays
-* high enough to hold the pair under 1.5 V of vce. Slow corners, at 1.62 V and with high
-* thresholds, see almost none of it.
-xrswitch_supply vcc switch_drop gnd rppd w=1u l=181u $ 47 kohm, 8 ua at 1.98 V
-xmswitch_level switch_ref switch_ref switch_drop vcc sg13_hv_pmos w=4u l=2u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
+* A third pull grows with vcc and lifts vbsw by about 0.1 V from 1.62 to 1.98 V, a
+* share of the load drop's growth. At -10 dBm node x then stays high enough to hold
+* the pair under 1.5 V of vce at 1.98 V.
+xrswitch_supply vcc switch_ref gnd rppd w=1u l=107.5u $ 28 kohm, 27 ua at 1.62 V
 xmswitch_ref switch_ref switch_ref gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u
 xmswitch_pull switch_base switch_ref gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u
 xcswitch vbsw gnd cap_cmim w=36u l=36u

@@ -270,3 +270,13 @@ Review of the signed-off channel
        is unmet and listed as pending.
      - model bench at every corner, rows noise_figure and
        noise_figure_stretch
+   * - 25
+     - A STROBE already high when TEST_EN rises started a sequence without
+       an edge.
+     - minor
+     - The strobe synchroniser and its edge stages reset to one, so only a
+       rise after the release starts a sequence. Synthesis maps them to
+       reset flops with inverters, and the slow corner's setup slack stayed
+       at 27 ps (flow bench).
+     - selftest_rtl bench, STROBE held high through the release of TEST_EN
+       and of RST_N, then a fall and a rise
