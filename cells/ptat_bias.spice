@@ -62,14 +62,14 @@ xccascode vcas gnd cap_cmim w=36u l=36u
 xmswitch_feed vbsw feed_gate vcc vcc sg13_hv_pmos w=25u l=0.5u ng=1 m=11 ad=10p as=10p pd=50.8u ps=50.8u $ 137 ua for 20 ua of load
 xrswitch_collector vbsw switch_collector gnd rppd w=2u l=16u
 xqswitch switch_collector switch_base gnd gnd npn13G2 Nx=2
-xrswitch_top vbsw switch_base gnd rppd w=1u l=31.4u $ 8.15 kohm
+xrswitch_top vbsw switch_base gnd rppd w=1u l=38u $ 9.9 kohm
 xrswitch_bottom switch_base gnd gnd rppd w=1u l=110.5u $ 30 ua of vbe/r
 xmswitch_pulla switch_base ptat_sink gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u $ 10 ua ptat each
 xmswitch_pullb switch_base ptat_sink gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u
 * A third pull grows with vcc and lifts vbsw by about 0.1 V from 1.62 to 1.98 V, a
 * share of the load drop's growth. At -10 dBm node x then stays high enough to hold
 * the pair under 1.5 V of vce at 1.98 V.
-xrswitch_supply vcc switch_ref gnd rppd w=1u l=107.5u $ 28 kohm, 27 ua at 1.62 V
+xrswitch_supply vcc switch_ref gnd rppd w=1u l=140u $ 36 kohm, 20 ua at 1.62 V
 xmswitch_ref switch_ref switch_ref gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u
 xmswitch_pull switch_base switch_ref gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u
 xcswitch vbsw gnd cap_cmim w=36u l=36u
