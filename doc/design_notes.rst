@@ -275,9 +275,53 @@ Stage-1 bias low at slow_hot
    at 0.5 V of VCE (homodyne bench, slow_hot, and a scratch copy with the old
    relay). The relay was left as it was, so the stage-1 current at slow_hot is
    about 12% under its PTAT value; sense 1 follows the relay's line and reads
-   that low, still well inside the window. A stage-1 current that stops
-   rising above 27 C by design, rather than by a device leaving saturation,
-   is still to come.
+   that low, still well inside the window. The next entry replaces this
+   accident with a designed law.
+
+Stage-1 current designed for 85 C
+   An npn13G2 emitter at 85 C with the slow HBT model reaches its highest fT,
+   about 217 GHz, near 1.7 mA at 0.55 V of VCE, and falls fast past it: at
+   0.45 V it gives 204 GHz at 1.4 mA and 145 GHz at 2.2 mA (scratch AC runs of
+   h21 of one instance). The voltage gain from the channel input to Q3's base
+   at 61 GHz, slow_hot, with Q1's current set by the output mirror's ratio, was
+   5.54, 5.48, 5.36, 5.06, 4.32 and 2.80 dB at 4.8, 5.4, 5.9, 6.4, 6.9 and
+   7.3 mA (scratch AC runs of the channel). Q1 must therefore carry less at
+   85 C than the PTAT law gives, and a slow part's rppd raises every bias
+   current by a further 11%.
+
+   Three laws were tried with the same AC reading under the 30 seeds of the
+   bias bench at slow_hot (scratch copies of its decks):
+
+   1. A second PTAT copy met a flat sink and the excess was mirrored out of the
+      relay, so the relay carried the lesser of PTAT and flat, with the knee
+      at 10 C. Q1 took 5.98 mA at slow_hot, but its current spread with 12.5%
+      sigma, because the flat generator rests on single split and difference
+      HBTs, and the worst seed lost 4.3 dB (0.79 dB against 3.55 dB for the
+      old relay's worst seed). Most of the spread is HBT area (8% of the 10%
+      with only the HBT draws, scratch runs of 12 seeds).
+   2. The same clamp with its knee near 0 C: the worst seed gave 3.90 dB.
+   3. Q1 copies the flat line itself, and the flat generator's split and
+      difference devices are four instances each, which cut Q1's spread to
+      8.3% at tt. Every seed then gave 5.03 to 5.92 dB.
+
+   The third is kept. Q1 carries 4.75 mA at tt, flat over temperature within
+   4% at tt (scratch sweep from -20 to 85 C), and scaled by the corner's rppd
+   like every other bias current. The bias bench compares it with that law,
+   reading the corner's rppd from a copy of the core resistor, and rows
+   stage1_current_law and stage1_current_law_spread hold it within 8% at every
+   corner and within 10% sigma under 30 seeds. The homodyne at slow_hot rose
+   from 16.65 to 17.17 dB, and the model's noise estimate there fell from
+   9.08 to 8.66 dB (homodyne and model benches at slow_hot). The start-up
+   bench probed the stage-1 branch as its PTAT current; it now probes the LO
+   branch, which is still PTAT.
+
+Sense 1 out of its window once stage 1 was flat
+   Sense 1 copies the stage-1 line into a resistor that is 60% rhigh, whose
+   -2300 ppm/K took the PTAT slope out. With a flat line that resistor gave
+   the sense a slope of its own, and at fast_hot the nominal sense read
+   0.224 V against a 0.236 V low edge and the doubled one 0.441 V against a
+   0.473 V high edge (sense bench, fast_hot). Sense 1 is now 4.45 kohm of
+   rppd alone.
 
 Layout
 ------
