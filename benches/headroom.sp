@@ -5,13 +5,15 @@ mesrx headroom and breakdown
 .param flo=@FLO@ prf_dbm=@PRF@
 .param vav={sqrt(2*50*1e-3*pow(10,prf_dbm/10))}
 
+* At -10 dBm the default trapezoidal steps stopped runs with "timestep too small" at
+* phase turns and select edges; gear integration runs through them at about the same cost.
+.options method=gear
+
 * supplies
 vcc vcc 0 {vdd}
 vlogic vddd 0 {vddd}
 
 * rf at the largest input, phase stepped in quarter turns every 1.5 ns
-* The phase turns over 0.1 ns, because a 20 ps turn at -10 dBm stopped a run with
-* "timestep too small" in the switching pair.
 vcosine cw 0 pwl(0 1 1.5n 1 1.6n 0 3n 0 3.1n -1 4.5n -1 4.6n 0)
 vsine sw 0 pwl(0 0 1.5n 0 1.6n 1 3n 1 3.1n 0 4.5n 0 4.6n -1)
 brf rfsrc 0 v={2*vav}*(v(cw)*cos(2*pi*flo*time)+v(sw)*sin(2*pi*flo*time))

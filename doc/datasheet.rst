@@ -92,6 +92,28 @@ Every figure below holds at the five corners of the sign-off configuration.
      - 1.32
      - 85
 
+Absolute maximum ratings
+------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Rating
+     - Condition
+   * - Available RF power at RFIN
+     - -10 dBm
+     - any of the five corners, LO from 57 to 64 GHz, receive or test mode
+   * - HBT collector-emitter voltage
+     - 1.5 V
+     - held by design up to the RF rating above
+
+Up to -10 dBm at RFIN no HBT of the channel exceeds 1.5 V between collector
+and emitter. The headroom testbench drives -10 dBm at 61 GHz with its phase
+stepped in quarter turns, with the LO at each band edge, through receive mode
+and then each test-mode channel, and reads the terminal voltages of all 52
+HBTs. A single-chip radar's own transmit leakage can reach this level.
+
 Electrical characteristics
 --------------------------
 

@@ -161,6 +161,38 @@ IF followers near breakdown at 1.98 V
    fast_cold, with 12 mV to spare. A shared 50 ohm collector resistor drops
    0.15 V at the followers' 3 mA, which the low-supply corners can spare.
 
+Followers, pair and cascode past 1.5 V at -10 dBm
+   A single-chip radar's transmit leakage reaches -10 dBm at the receiver. At
+   that input, with the LO at 57 and 64 GHz, an IF follower reached 1.631 V of
+   VCE at fast_cold and 1.576 V at fast_hot in receive mode, and Q2 1.520 V in
+   test mode at fast_cold (headroom bench at -10 dBm, fast_cold and fast_hot).
+   One IF node then sits about 1.1 V below VCC, because the pair steers nearly
+   all of Q3's rectified current to one side, and the other rises to VCC.
+
+   - The followers' shared collector resistor went from 100 to 150 ohm, and
+     each IF node has a clamp, an npn13G2 diode from VCC, that conducts once
+     the node is a VBE below VCC, beyond the swing at 1 dB compression.
+   - vcas no longer sits at a fixed level above ground but a fixed 0.1 V
+     below VCC (a flat current in rppd from VCC), so Q2's VCE stays near a
+     VBE plus 0.1 V at every supply. Q1 gains VCE at the high supply instead.
+   - With the followers held, the pair became the highest device, 1.583 V at
+     fast_cold with the LO at 64 GHz, where the off side's IF node reaches
+     1.93 V and node X dips to 0.35 V at Q3's current peaks. vbsw now has a
+     third pull that grows with VCC, so it rises by 0.12 V at fast_cold and
+     6 mV at slow_hot (bias bench), which lifts X with it. A first cut of that
+     pull, with a PMOS and an NMOS diode in series so that it started near
+     1.6 V, turned on far more cold than hot and lowered vbsw by 79 mV at
+     slow_hot, where node X then fell under its 0.45 V row (bias bench with
+     30 seeds); the kept pull is a resistor into an NMOS diode beside the two
+     PTAT pulls, with the divider's top resistor cut from 12.6 to 9.9 kohm.
+
+   At -10 dBm the default trapezoidal integration stopped runs with "timestep
+   too small" in the switching pair at a 20 ps phase turn (fast_cold, 64 GHz)
+   and in Q1 and the pair at a select edge (slow_hot and fast_hot, 57 GHz).
+   The headroom deck now uses gear integration, which ran the failing
+   fast_cold deck through in about the same time (scratch copy), and turns
+   the RF phase over 0.1 ns.
+
 Test block
 ----------
 

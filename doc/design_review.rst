@@ -280,3 +280,16 @@ Review of the signed-off channel
        at 27 ps (flow bench).
      - selftest_rtl bench, STROBE held high through the release of TEST_EN
        and of RST_N, then a fall and a rise
+   * - 32
+     - The largest input is not the compression bench's -19 dBm: transmit
+       leakage reaches -10 dBm. There an IF follower reached 1.611 V of VCE
+       at fast_cold and 1.541 V at fast_hot, and Q2 1.518 V in test mode.
+     - serious
+     - The followers' collector resistor is 150 ohm and each IF node has a
+       diode clamp from VCC. vcas sits 0.1 V below VCC, so Q2's VCE no
+       longer grows with the supply. vbsw rises 0.12 V from 1.62 to 1.98 V,
+       which holds node X up under the pair at Q3's current peaks. Highest
+       VCE at -10 dBm: 1.454 V (pair, fast_cold, LO at 64 GHz). The
+       datasheet states -10 dBm as the absolute maximum input.
+     - headroom bench at -10 dBm, LO at 57 and 64 GHz, receive and test
+       mode, every corner (row hbt_vce_max)
