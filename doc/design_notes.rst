@@ -488,9 +488,11 @@ LO path noise near 61 GHz
    about the collector shot noise of the LO buffer's tail current, the
    transimpedance to the IF output is 67.9 ohm with the extracted core, and
    the term adds 2.78 nV/sqrt(Hz) at the IF and 0.41 to the noise factor
-   (model bench at slow_hot). The estimate there is 9.08 dB, against 8.85 dB
-   from the same run's figures without the term, so the 9 dB stretch row is
-   not met. Harmonic folding of Q3's and the RF path's noise was put at
+   (model bench at slow_hot). The estimate there was 9.08 dB, against 8.85 dB
+   from the same run's figures without the term, so the 9 dB stretch row was
+   missed until Q1's current was designed for 85 C (stage-1 entry under Bias
+   and mirrors), which brought slow_hot to 8.66 dB (model bench at every
+   corner). Harmonic folding of Q3's and the RF path's noise was put at
    0.003 of noise factor in the review of the signed-off channel and stays
    out; it was not recomputed.
 
@@ -613,7 +615,9 @@ The model's gain agreement compared the channel with itself
    with stage 1 cut away and the LO running, which gives its conversion from
    rf1 and its input reflection. The cascade loads stage 1's two-port with
    that reflection. The table gives the result at each corner (model bench,
-   extracted core).
+   extracted core, on the circuit before Q1's current was designed for 85 C;
+   with that change the differences are 0.005 to 0.064 dB, model bench at
+   every corner).
 
    .. list-table::
       :header-rows: 1

@@ -266,8 +266,8 @@ Review of the signed-off channel
      - The LO path's term: the noise current into the tank (common mode of
        lop and lon, pair frozen) times the tank-to-IF transimpedance from a
        run, over both sidebands. Harmonic folding (0.003 of noise factor)
-       stays out. The estimate at slow_hot is 9.08 dB, so the stretch row
-       is unmet and listed as pending.
+       stays out. The estimate at slow_hot was 9.08 dB, past the stretch
+       row, and is 8.66 dB with Q1's current designed for 85 C.
      - model bench at every corner, rows noise_figure and
        noise_figure_stretch
    * - 25
