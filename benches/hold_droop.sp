@@ -32,7 +32,7 @@ xdut rfin lo_inp lo_inn ifp ifn test_out test_en sel0 sel1 hold win_ok vcc vddd 
 .control
 set num_threads=1
 save v(xdut.mux_out) v(win_ok)
-tran 1n 1.01u 0 5n
+tran 1n @TSTOP@ 0 5n
 write @RAW@ v(xdut.mux_out) v(win_ok)
 .endc
 .end

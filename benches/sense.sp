@@ -1,4 +1,4 @@
-mesrx bias senses through the window comparator, no lo or rf
+mesrx bias and lo senses through the window comparator, no rf
 .include @HEADER@
 .include @NETLIST@
 .include @TOP@
@@ -7,15 +7,19 @@ mesrx bias senses through the window comparator, no lo or rf
 vcc vcc 0 {vdd}
 vlogic vddd 0 {vddd}
 
-* no rf and no lo
+* no rf; the lo off, or 0 dBm available into 50 ohm a side
+.param lo_amplitude=@LO@
 rrf rfin 0 50
-rlop lo_inp 0 50
-rlon lo_inn 0 50
+vlop lops 0 sin(0 {lo_amplitude} 61e9 0 0 90)
+vlon lons 0 sin(0 {lo_amplitude} 61e9 0 0 270)
+rlop lops lo_inp 50
+rlon lons lo_inn 50
 
-* test mode, channels 0, 1 and 2 for 10 ns each
+* test mode, channels 0, 1 and 2, each as long as the sequencer's sense
+.param tsel1=@TSEL1@ tsel2=@TSEL2@
 vten tens 0 {vddd}
-vsel0 sel0s 0 pwl(0 0 10n 0 10.05n {vddd} 20n {vddd} 20.05n 0)
-vsel1 sel1s 0 pwl(0 0 20n 0 20.05n {vddd})
+vsel0 sel0s 0 pwl(0 0 {tsel1} 0 {tsel1+50p} {vddd} {tsel2} {vddd} {tsel2+50p} 0)
+vsel1 sel1s 0 pwl(0 0 {tsel2} 0 {tsel2+50p} {vddd})
 rten tens test_en 50
 rsel0 sel0s sel0 50
 rsel1 sel1s sel1 50
@@ -32,7 +36,7 @@ xdut rfin lo_inp lo_inn ifp ifn test_out test_en sel0 sel1 hold win_ok vcc vddd 
 .control
 set num_threads=1
 save v(xdut.mux_out) v(win_ok) v(xdut.xwin.low_ref) v(xdut.xwin.high_ref)
-tran 0.1n 30n 0 1n
+tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 write @RAW@ v(xdut.mux_out) v(win_ok) v(xdut.xwin.low_ref) v(xdut.xwin.high_ref)
 .endc
 .end

@@ -1,30 +1,40 @@
-.subckt analog_mux vcc vddd gnd isense0 isense1 sense2 held itest test_en sel0 sel1 hold hold_b ibias test_supply mux_out test_out
+.subckt analog_mux vcc vddd gnd isense0 isense1 sense2 held itest test_en sel0 sel1 hold hold_b ibias lo_tail test_supply mux_out test_out
 
 * switched supply
 * every level shifter, the tracking string and the test buffer hang on it, so receive mode draws no static current
 xm_enable enable_b test_en gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xr_enable vcc enable_b gnd rppd w=0.5u l=190u
-xm_supply test_supply enable_b vcc vcc sg13_hv_pmos w=40u l=0.45u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u    $ wide, the tracking string on it must stay within 20 mV of vcc
+xm_supply test_supply enable_b vcc vcc sg13_hv_pmos w=160u l=0.45u ng=1 as=54.4p ad=54.4p ps=320.68u pd=320.68u    $ wide, the tracking string and sense 2's mirror need test_supply near vcc
 xw_enable_b enable_b gnd cparasitic c=5f
 xw_test_supply test_supply gnd cparasitic c=10f
 
-* select and hold level shifters
-xm_select0_invert select0_b sel0 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr_select0_invert test_supply select0_b gnd rppd w=0.5u l=95u    $ 50 kohm, rises within 1 ns
-xm_select0 select0 select0_b gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr_select0 test_supply select0 gnd rppd w=0.5u l=95u
-xm_select1_invert select1_b sel1 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr_select1_invert test_supply select1_b gnd rppd w=0.5u l=95u
-xm_select1 select1 select1_b gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr_select1 test_supply select1 gnd rppd w=0.5u l=95u
-xm_hold_invert hold_b hold gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr_hold_invert test_supply hold_b gnd rppd w=0.5u l=95u
-xm_hold hold_high hold_b gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr_hold test_supply hold_high gnd rppd w=0.5u l=95u
+* select level shifters
+* a resistor-loaded first stage drives one inverter; inverters on the test supply drive the
+* switch gates, so a select reaches the switches within 0.3 ns and draws nothing at rest
+xm_select0_level select0_raw sel0 gnd gnd sg13_hv_nmos w=16u l=0.45u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u    $ wide, its gate sees only vddd
+xr_select0_level test_supply select0_raw gnd rppd w=0.5u l=38u    $ 20 kohm into one inverter gate
+xm_select0_up select0 select0_raw test_supply test_supply sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm_select0_down select0 select0_raw gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_select0_b_up select0_b select0 test_supply test_supply sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm_select0_b_down select0_b select0 gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_select1_level select1_raw sel1 gnd gnd sg13_hv_nmos w=16u l=0.45u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xr_select1_level test_supply select1_raw gnd rppd w=0.5u l=38u
+xm_select1_up select1 select1_raw test_supply test_supply sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm_select1_down select1 select1_raw gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_select1_b_up select1_b select1 test_supply test_supply sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm_select1_b_down select1_b select1 gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xw_select0_raw select0_raw gnd cparasitic c=3f
+xw_select1_raw select1_raw gnd cparasitic c=3f
 xw_select0_b select0_b gnd cparasitic c=5f
 xw_select0 select0 gnd cparasitic c=5f
 xw_select1_b select1_b gnd cparasitic c=5f
 xw_select1 select1 gnd cparasitic c=5f
+
+* hold level shifter
+xm_hold_invert hold_b hold gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xr_hold_invert test_supply hold_b gnd rppd w=0.5u l=95u
+xm_hold hold_high hold_b gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xr_hold test_supply hold_high gnd rppd w=0.5u l=95u
 xw_hold_b hold_b gnd cparasitic c=3f
 xw_hold_high hold_high gnd cparasitic c=3f
 
@@ -32,12 +42,32 @@ xw_hold_high hold_high gnd cparasitic c=3f
 * rhigh's -2300 ppm/k takes most of the ptat slope out of the sense, and its process
 * spread partly follows the core's rppd, so a healthy sense stays within about 10% of
 * nominal at every corner against a window that moves 10% with vcc
-xr_sense0_high isense0 sense0_mid gnd rhigh w=2u l=3.2u    $ 2.25 kohm, 60% of the sense
+xr_sense0_high sense0 sense0_mid gnd rhigh w=2u l=3.2u    $ 2.25 kohm, 60% of the sense
 xr_sense0_poly sense0_mid gnd gnd rppd w=1u l=5.78u    $ 1.5 kohm
 xr_sense1_high isense1 sense1_mid gnd rhigh w=2u l=3.2u
 xr_sense1_poly sense1_mid gnd gnd rppd w=1u l=5.78u
-xw_sense0 isense0 gnd cparasitic c=5f
+xw_sense0 sense0 gnd cparasitic c=5f
 xw_sense1 isense1 gnd cparasitic c=5f
+
+* lo sense
+* In test mode a small current is pushed into the lo buffer's tail node. A running tail
+* sinks it and the node stays a vbe below the pair's bases, with or without the lo; a
+* dead tail lets the current lift the node to near the test supply. Sense 0's core
+* current reaches its resistor only through the pmos on the tail node, so it is
+* steered away once the node passes 0.75 of the test supply.
+xm_lo_bias_sink lo_bias_gate itest gnd gnd sg13_hv_nmos w=6.4u l=0.5u ng=1 as=2.18p ad=2.18p ps=13.48u pd=13.48u    $ 20 ua
+xm_lo_bias_diode lo_bias_gate lo_bias_gate test_supply test_supply sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm_lo_push lo_tail lo_bias_gate test_supply vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ 1% of the tail; well on vcc, so the tail node never forward biases it
+xr_lo_filter lo_tail lo_tail_filtered gnd rppd w=0.5u l=9.5u    $ 5 kohm into 0.2 pf, takes out the lo ripple within 1 ns
+xc_lo_filter lo_tail_filtered gnd cap_cmim w=11.5u l=11.5u
+xr_lo_threshold_top test_supply lo_threshold gnd rppd w=1u l=96u    $ 25 kohm over 75 kohm
+xr_lo_threshold_bottom lo_threshold gnd gnd rppd w=1u l=288u
+xm_lo_running sense0 lo_tail_filtered isense0 isense0 sg13_hv_pmos w=200u l=1u ng=1 as=68p ad=68p ps=400.68u pd=400.68u    $ wide, low vsg leaves the core line its headroom
+xm_lo_dead gnd lo_threshold isense0 isense0 sg13_hv_pmos w=200u l=1u ng=1 as=68p ad=68p ps=400.68u pd=400.68u    $ takes the core line from a dead tail, and while test_en is low
+xw_lo_tail lo_tail gnd cparasitic c=3f
+xw_lo_bias_gate lo_bias_gate gnd cparasitic c=3f
+xw_lo_threshold lo_threshold gnd cparasitic c=3f
+xw_isense0 isense0 gnd cparasitic c=5f
 
 * detector leg: the tracking level until hold, then the held node
 * the node waits near the clamp level, so joining moves little charge onto the held node
@@ -50,7 +80,7 @@ xw_detector_leg detector_leg gnd cparasitic c=3f
 * select tree, every switch off with test_en low
 * wide switches keep the node within four time constants of a 1 ns clock
 * signals stay under 1 V, so nmos switches pass them
-xm_pass0 lower_pair select0_b isense0 gnd sg13_hv_nmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm_pass0 lower_pair select0_b sense0 gnd sg13_hv_nmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xm_pass1 lower_pair select0 isense1 gnd sg13_hv_nmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xm_pass2 upper_pair select0_b sense2 gnd sg13_hv_nmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xm_pass3 upper_pair select0 detector_leg gnd sg13_hv_nmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u

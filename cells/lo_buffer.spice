@@ -1,5 +1,6 @@
 * lo buffer, differential pair with tuned loads
-.subckt lo_buffer inp inn outp outn vcc gnd ilo
+.subckt lo_buffer inp inn outp outn vcc gnd ilo t
+* t is brought out for the test block's lo sense
 
 * input termination and bias
 xcip inp bip cap_cmim w=14u l=14u             $ 0.3 pf dc block

@@ -118,9 +118,9 @@ Test mode
 ---------
 
 With TEST_EN high, a rising STROBE starts a sequence. The sequencer steps SEL
-through the three bias senses, then holds the detector's no-tone level and asks
-for the tester's tone. PASS is latched high only if every channel was in the
-window.
+through the LO sense and the two bias senses, then holds the detector's no-tone
+level and asks for the tester's tone. PASS is latched high only if every channel
+was in the window.
 
 .. list-table::
    :header-rows: 1
@@ -129,8 +129,10 @@ window.
      - Channel
      - In window when
    * - 0
-     - PTAT core current into rhigh and rppd
-     - the core runs at its own current
+     - PTAT core current into rhigh and rppd, passed by a PMOS on the LO
+       buffer's tail node
+     - the LO buffer's tail sinks its current and the core runs at its own
+       current
    * - 1
      - stage-1 bias line current into rhigh and rppd
      - stage 1 is biased
@@ -145,6 +147,18 @@ The window's edges come from an rppd divider of VCC, at 0.72 and 1.42 of a
 nominal sense, independent of the bias core. A dead or doubled core therefore
 falls outside it.
 
+In test mode 20 uA is pushed into the LO buffer's tail node. A working tail sinks
+it, and the node stays a VBE below the pair's bases (0.65 V at tt, 0.82 V with
+the LO running). A dead tail lets the node rise to near the supply, and once it
+passes 0.75 of the switched test supply the PMOS in sense 0's path turns off and
+the sense falls to 0 V. The LO lowers sense 0 by 44 mV at tt through the PMOS's
+headroom, and the channel may be judged with the LO on or off.
+
+Sense 2 is a divider of VCC at the window's middle fraction, moved by the
+difference of two drain currents of an NMOS pair whose inputs are the IF common
+mode and the replica's drop. Its level for a healthy Q3 therefore follows the
+window at every supply, and the pair's tail current sets only the gain.
+
 Timing, in cycles of CLK (1 ns in the testbenches):
 
 .. list-table::
@@ -154,10 +168,10 @@ Timing, in cycles of CLK (1 ns in the testbenches):
      - Cycles
    * - STROBE synchroniser, to the start of the sequence (SEL 0)
      - 3
-   * - each bias sense, settling then the WIN_OK synchroniser
-     - 4 + 2
+   * - each sense, settling then the WIN_OK synchroniser
+     - 8 + 2
    * - detector tracking before HOLD
-     - 4
+     - 8
    * - HOLD before TONE_REQ
      - 2
    * - waiting for the tester's second STROBE (tone present)

@@ -279,6 +279,65 @@ Stage-1 bias low at slow_hot
    rising above 27 C by design, rather than by a device leaving saturation,
    is still to come.
 
+Sense verdicts read after the sequencer samples them
+   The sense bench read WIN_OK 9.9 ns after SEL, while the sequencer samples
+   it four cycles after SEL changes. Read at that time less 0.3 ns for the
+   sequencer's gates, every doubled or halved stage-1 and merged-stage bias
+   still read inside the window at slow_cold and slow_hot (four wrong verdicts
+   at each, sense bench). The selects' 50 kohm pull-ups took about 3 ns to turn
+   a pass switch on at slow_cold, sense 2's node sat behind 16.8 kohm and
+   settled over about 5 ns, and the low-edge comparator took up to 6.4 ns from
+   SEL to decide on 15 to 30 mV of overdrive (sense bench with a 12-cycle count
+   at slow_cold and slow_hot, scratch runs). Each select now drives its
+   switches through two inverters on the test supply after a 20 kohm level
+   shifter, sense 2 leaves its node through 4.2 kohm, and SETTLE_CYCLES went
+   from 4 to 8, so WIN_OK is sampled 7.7 ns after SEL at the channel. The sense
+   bench takes the count from the RTL and the clock period from the selftest
+   bench, and its reads fail on a time outside the record.
+
+Test supply switch dropped 72 mV
+   The 40 um PMOS that switches the test supply dropped 72 mV at slow_cold,
+   which left sense 2's NMOS pair in triode (scratch run of the sense bench's
+   nominal case). It is 160 um wide.
+
+Sense 2 spread with the test current
+   Under 10 seeds at slow_hot sense 2 spread from 0.217 to 0.360 V. Most of it
+   came from the pair's tail, a copy of the flat test current, which varied by
+   about 11% from seed to seed and set the output level directly (node
+   voltages of each seed, slow_hot, scratch). The pair's drain currents are
+   now taken as a difference onto a divider of the test supply at the window's
+   middle fraction, so the tail sets only the gain, which 0.5 kohm of source
+   degeneration holds near two. The pair runs in weak inversion with a PMOS
+   diode on each side, so both drains sit at the same level with 0.24 V of
+   headroom at slow_cold. The replica and its reference are two instances a
+   side, each with its own emitter resistor. A first try with four a side at
+   the same current put the replica at a sixteenth of the reference's density,
+   and its drop then tracked the load drop only within 1.26 to 1.37 over the
+   corners (sense bench, tt, slow_cold and fast_cold, scratch). Under 10 seeds
+   sense 2 now reads 0.231 to 0.314 V at slow_hot (24 mV sigma), 0.241 to
+   0.319 V at slow_cold and 0.326 to 0.440 V at fast_cold (34 mV sigma), and
+   the halved case at most 0.160 V against low edges of 0.191 V or more
+   (sense_mismatch bench). The healthy level sits 28 mV above the window's
+   middle at fast_cold and 15 mV below it at slow_hot (sense bench), because
+   the replica's drop grows a few percent less than the load drop with VCC,
+   so three sigma at fast_cold reaches the high edge.
+
+Dead LO buffer passed the self-test
+   No channel depended on the LO buffer, so a channel with a dead LO tail
+   latched PASS. Sense 0 now passes the core's current to its resistor through
+   a PMOS on the LO buffer's tail node, and 20 uA is pushed into that node in
+   test mode. A working tail sinks it (0.65 V at tt, 0.82 V with the LO), and a
+   dead one lets the node rise to 1.22 V at tt and 1.34 V at slow_cold with the
+   LO off, past 0.75 of the test supply, where a second PMOS takes the core
+   current (scratch runs). The sense bench moves the tail device's gate to
+   ground and reads sense 0 at 0 V at every corner. Two earlier attempts
+   compared the tail node with a replica's emitter through a degenerated PMOS
+   pair. With a gain low enough for the 0.18 V that the LO adds to the tail
+   node, the pair's own tail ran out of headroom once a dead LO steered it,
+   and the dead case read 0.439 V against a 0.430 V high edge at tt and 0.382
+   V against 0.386 V at slow_cold (sense bench, scratch); PMOS followers ahead
+   of an NMOS pair clipped at the test supply instead.
+
 Layout
 ------
 
@@ -493,6 +552,13 @@ The project root inside an included file
    ``doc/sweeps.rst`` was run again after that fix (commit 4fc2a6c), and the
    slow_hot and fast_cold sweeps are those of 36ae762, whose code for them did
    not change.
+
+Reads past the end of a run
+   The hold-droop deck stopped at 1.010 us and the detector bench read its
+   late verdict and the droop at 1.016 us, where ``np.interp`` returned the
+   last sample without complaint. Every read of the detector and sense benches
+   now goes through ``mesrx.rawfile.sample``, which fails on a time outside the
+   record, and the droop run lasts 20 ns past its read.
 
 Saving every node
    The first headroom deck wrote every vector, 525 MB for 14 ns, and its post

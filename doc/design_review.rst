@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by working concrete
 cases through it at the worst corners (cases 1 to 10). A second review of the
 plan and the specification added cases S1 to S3, and a review of the first
-whole channel, with short runs on its netlists, added cases 11 to 18. Each row
+whole channel, with short runs on its netlists, added cases 11 to 18, and a
+review of the signed-off channel cases 21 to 24. Each row
 gives the failing case, its severity, what was done about it, and the run that
 covers it. A bench named here is a bench of ``signoff/mesrx.toml`` or
 ``signoff/core.toml``, run at the corners of its rows by ``signoff run``.
@@ -232,3 +233,50 @@ Review of the first channel
        against 3 fF of estimated wiring.
      - ``signoff extract signoff/core.toml merged_mixer``; every channel
        bench simulates the extracted core
+
+Review of the signed-off channel
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - The sequencer samples WIN_OK four cycles after SEL, but the sense
+       bench read at 9.9 ns. At the sequencer's time every doubled or halved
+       bias read inside the window at slow_cold and slow_hot, and a whole
+       sequence with Q3's current halved latched PASS at slow_cold.
+     - serious
+     - Faster selects and sense 2 node, and SETTLE_CYCLES from 4 to 8. The
+       sense bench reads 7.7 ns after SEL, from the RTL's count and the
+       selftest bench's clock.
+     - sense_verdicts at every corner; fault long_q3_reference_feed
+   * - 22
+     - A dead LO buffer passed the self-test, because no channel depended on
+       the LO buffer, and sense 0 repeated sense 1.
+     - serious
+     - Sense 0 passes the core current through a PMOS on the LO tail node,
+       into which 20 uA is pushed in test mode; a dead tail turns it away.
+     - sense_verdicts (tail gate on ground) at every corner;
+       sense_verdicts_lo with the LO running at tt
+   * - 23
+     - Verdicts under mismatch were checked only at tt. Sense 2 spread by
+       45 mV sigma at fast_cold against a 0.475 V edge, and the detector
+       read the tone as absent on 6 of 10 parts at slow_hot.
+     - serious
+     - Sense 2 is a current difference on a divider at the window's middle,
+       with two replica instances a side. The detector was not changed.
+     - sense_verdicts_mismatch at slow_hot, slow_cold and fast_cold; the
+       detector under mismatch at those corners is still open
+   * - 24
+     - The droop run stopped at 1.010 us and the detector bench read at
+       1.016 us; ``np.interp`` returned the last sample.
+     - minor
+     - The droop run lasts 20 ns past its read, and one reader in
+       ``mesrx.rawfile`` fails on a time outside the record.
+     - detector bench; pytest reads past the end

@@ -2,10 +2,8 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from mesrx.detector import fit_phases, worst_phase_deg, worst_step
-from mesrx.rawfile import RawFileError, read_raw
+from mesrx.rawfile import RawFileError, read_raw, sample
 from mesrx.spice import SimulationError, fill, run, spiceinit
 
 # timing of benches/detector.sp and benches/hold_droop.sp, in s
@@ -29,7 +27,7 @@ NODES = (OUTPUT, NODE, "test_out", "win_ok", LOW_EDGE)
 
 
 def at(record, name, t):
-    return float(np.interp(t, record["time"], record[name]))
+    return sample(record, name, t)
 
 
 def steps(record, name, count, tone=TONE, settle=READ):
@@ -81,7 +79,8 @@ def main():
         quiet_verdict = in_window(fifth, QUIET_READ, vddd)
 
         # held level over the longest tone delay, no lo
-        deck = fill(root / "benches" / "hold_droop.sp", common | {"RAW": "droop.raw"})
+        deck = fill(root / "benches" / "hold_droop.sp", common | {"RAW": "droop.raw",
+                                                                   "TSTOP": f"{(DROOP_END + 20e-9) * 1e9:.3f}n"})
         run(deck, folder, "droop")
         droop = read_raw(folder / "droop.raw", [NODE, "win_ok"])
         late_verdict = in_window(droop, DROOP_END, vddd)

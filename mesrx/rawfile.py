@@ -61,6 +61,14 @@ def read_raw(path, names, plot=-1):
     return vectors
 
 
+def sample(record, name, t):
+    """Value of a vector at time t, interpolated; t must lie within the record."""
+    time = record["time"]
+    if not time[0] <= t <= time[-1]:
+        raise RawFileError(f"{name} read at {t:.4g} s, outside the record ({time[0]:.4g} s to {time[-1]:.4g} s)")
+    return float(np.interp(t, time, record[name]))
+
+
 def check_size(path, plots):
     """Raise unless every binary plot holds exactly the points its header claims.
 

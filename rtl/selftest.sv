@@ -1,5 +1,5 @@
 module selftest #(
-    parameter int unsigned SETTLE_CYCLES  = 4,
+    parameter int unsigned SETTLE_CYCLES  = 8,
     parameter int unsigned HOLD_CYCLES    = 2,
     parameter int unsigned TONE_CYCLES    = 6,
     parameter int unsigned TIMEOUT_CYCLES = 2048

@@ -2,6 +2,8 @@ import numpy as np
 import pytest
 
 from mesrx.detector import fit_phases, worst_phase_deg, worst_step
+from mesrx.detector_bench import at
+from mesrx.rawfile import RawFileError
 
 QUARTER_TURNS = np.array([0, 90, 180, 270])
 
@@ -44,3 +46,10 @@ def test_bad_steps():
         fit_phases([30, 31, 29])
     with pytest.raises(ValueError):
         fit_phases([30, 31, float("nan"), 29])
+
+
+def test_read_past_the_droop_run():
+    record = {"time": np.array([0.0, 1.01e-6]), "xdut.mux_out": np.array([0.5, 0.49])}
+    assert at(record, "xdut.mux_out", 1.01e-6) == pytest.approx(0.49)
+    with pytest.raises(RawFileError):
+        at(record, "xdut.mux_out", 1.016e-6)

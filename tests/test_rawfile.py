@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mesrx.rawfile import RawFileError, read_raw
+from mesrx.rawfile import RawFileError, read_raw, sample
 
 RC_DECK = Path(__file__).parent / "cases" / "rc_step.sp"
 TAU = 1e3 * 10e-12
@@ -78,3 +78,23 @@ def test_missing_file(tmp_path):
 def test_missing_vector(rc_step):
     with pytest.raises(RawFileError, match="no vector ifp"):
         read_raw(rc_step, ["out", "ifp"])
+
+
+def test_sample_inside_the_record():
+    record = {"time": np.array([0.0, 1e-9, 2e-9]), "out": np.array([0.0, 2.0, 3.0])}
+    assert sample(record, "out", 0.5e-9) == pytest.approx(1.0)
+    assert sample(record, "out", 2e-9) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("t", [2.001e-9, 1e-6, -1e-12])
+def test_sample_outside_the_record(t):
+    record = {"time": np.array([0.0, 1e-9, 2e-9]), "out": np.array([0.0, 2.0, 3.0])}
+    with pytest.raises(RawFileError, match="outside the record"):
+        sample(record, "out", t)
+
+
+def test_sample_past_the_end_of_a_run(rc_step):
+    record = read_raw(rc_step, ["out"])
+    assert sample(record, "out", 50e-9) == pytest.approx(float(rc_response(50e-9)), abs=5e-4)
+    with pytest.raises(RawFileError, match="outside the record"):
+        sample(record, "out", 100.5e-9)
