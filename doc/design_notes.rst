@@ -279,7 +279,7 @@ Stage-1 bias low at slow_hot
    rising above 27 C by design, rather than by a device leaving saturation,
    is still to come.
 
-Sense verdicts read after the sequencer samples them
+Sense bench read later than the sequencer
    The sense bench read WIN_OK 9.9 ns after SEL, while the sequencer samples
    it four cycles after SEL changes. Read at that time less 0.3 ns for the
    sequencer's gates, every doubled or halved stage-1 and merged-stage bias

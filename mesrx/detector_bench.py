@@ -59,7 +59,7 @@ def main():
         # Four quarter-turn phases. The phase is fitted on the detector output, ahead of
         # the limiter, because a limited step on the comparator node says nothing of phase.
         deck = fill(template, common | {f"PHASE{k}": p for k, p in enumerate(QUARTERS)}
-                    | {"TTONE": f"{TONE * 1e9:.3f}n", "TSTOP": f"{(TONE + 4 * SEGMENT) * 1e9:.3f}n",
+                    | {"TTONE": f"{TONE * 1e9:.3f}n", "TSTOP": f"{(TONE + 4 * SEGMENT) * 1e9 + 0.1:.3f}n",
                        "RAW": "four.raw"})
         run(deck, folder, "four")
         four = read_raw(folder / "four.raw", NODES)
