@@ -149,15 +149,16 @@ falls outside it.
 
 In test mode 20 uA is pushed into the LO buffer's tail node. A working tail sinks
 it, and the node stays a VBE below the pair's bases (0.65 V at tt, 0.82 V with
-the LO running). A dead tail lets the node rise to near the supply, and once it
+the LO running, in a scratch run). A dead tail lets the node rise to near the supply, and once it
 passes 0.75 of the switched test supply the PMOS in sense 0's path turns off and
 the sense falls to 0 V. The LO lowers sense 0 by 44 mV at tt through the PMOS's
-headroom, and the channel may be judged with the LO on or off.
+headroom (sense and sense_lo benches), and the channel may be judged with the LO
+on or off.
 
 Sense 2 is a divider of VCC at the window's middle fraction, moved by the
 difference of two drain currents of an NMOS pair whose inputs are the IF common
-mode and the replica's drop. Its level for a healthy Q3 therefore follows the
-window at every supply, and the pair's tail current sets only the gain.
+mode and the replica's drop. Its level for a healthy Q3 therefore moves with the
+window's edges, and the pair's tail current sets only the gain.
 
 Timing, in cycles of CLK (1 ns in the testbenches):
 

@@ -301,8 +301,9 @@ Test supply switch dropped 72 mV
    nominal case). It is 160 um wide.
 
 Sense 2 spread with the test current
-   Under 10 seeds at slow_hot sense 2 spread from 0.217 to 0.360 V. Most of it
-   came from the pair's tail, a copy of the flat test current, which varied by
+   With the pair's output still a mirrored current into a resistor, sense 2
+   spread from 0.217 to 0.360 V under 10 seeds at slow_hot (sense bench,
+   scratch). Most of it came from the pair's tail, a copy of the flat test current, which varied by
    about 11% from seed to seed and set the output level directly (node
    voltages of each seed, slow_hot, scratch). The pair's drain currents are
    now taken as a difference onto a divider of the test supply at the window's
@@ -326,17 +327,23 @@ Dead LO buffer passed the self-test
    No channel depended on the LO buffer, so a channel with a dead LO tail
    latched PASS. Sense 0 now passes the core's current to its resistor through
    a PMOS on the LO buffer's tail node, and 20 uA is pushed into that node in
-   test mode. A working tail sinks it (0.65 V at tt, 0.82 V with the LO), and a
-   dead one lets the node rise to 1.22 V at tt and 1.34 V at slow_cold with the
-   LO off, past 0.75 of the test supply, where a second PMOS takes the core
-   current (scratch runs). The sense bench moves the tail device's gate to
-   ground and reads sense 0 at 0 V at every corner. Two earlier attempts
+   test mode. A working tail sinks it, and the node sits at 0.65 V at tt, 0.82
+   V with the LO (scratch run). A dead one lets the pushed current lift the
+   node past 0.75 of the test supply, where a second PMOS takes the core
+   current; with the tail device's gate on ground, sense 0 reads 0 V at every
+   corner (sense bench). Two earlier attempts
    compared the tail node with a replica's emitter through a degenerated PMOS
    pair. With a gain low enough for the 0.18 V that the LO adds to the tail
    node, the pair's own tail ran out of headroom once a dead LO steered it,
    and the dead case read 0.439 V against a 0.430 V high edge at tt and 0.382
    V against 0.386 V at slow_cold (sense bench, scratch); PMOS followers ahead
-   of an NMOS pair clipped at the test supply instead.
+   of an NMOS pair clipped at the test supply instead. With the LO running,
+   sense 0 reads 0.266 V at tt against a 0.219 V low edge (sense_lo bench, tt)
+   and 0.284 V against 0.243 V at fast_hot (sense_lo bench, fast_hot, run once
+   outside CI). The senses with the LO cost 259 CPU s at tt, against 1073
+   CPU s once taken by two sequences with the LO at the shorter settling count,
+   and the detector bench judges the tone with the LO at every corner, so no
+   self-test sequence with the LO was run.
 
 Layout
 ------
@@ -558,7 +565,11 @@ Reads past the end of a run
    late verdict and the droop at 1.016 us, where ``np.interp`` returned the
    last sample without complaint. Every read of the detector and sense benches
    now goes through ``mesrx.rawfile.sample``, which fails on a time outside the
-   record, and the droop run lasts 20 ns past its read.
+   record, and the droop run lasts 20 ns past its read. The reader then failed
+   the detector bench at every corner, because the four-phase run stopped at
+   16.5 ns, exactly at its last read, and the sum of the read time came out a
+   rounding step later. That run now lasts 0.1 ns past its last read, as the
+   fifth tone's run already did.
 
 Saving every node
    The first headroom deck wrote every vector, 525 MB for 14 ns, and its post
