@@ -298,7 +298,11 @@ Sense bench read later than the sequencer
 Test supply switch dropped 72 mV
    The 40 um PMOS that switches the test supply dropped 72 mV at slow_cold,
    which left sense 2's NMOS pair in triode (scratch run of the sense bench's
-   nominal case). It is 160 um wide.
+   nominal case). It is 160 um wide. The detector's tracking string hangs on
+   the same supply, and with this and the other test-block changes the least
+   step went from 36.8 to 35.9 mV at slow_hot and the largest from 276.7 to
+   298.6 mV at fast_cold, the no-tone margin stays 24 to 27 mV and the droop
+   at most 0.38 mV (detector bench, every corner).
 
 Sense 2 spread with the test current
    With the pair's output still a mirrored current into a resistor, sense 2
