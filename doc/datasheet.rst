@@ -148,6 +148,18 @@ tank-to-IF transimpedance from a run with a test current at 61 GHz and the LO
 running, from both sidebands. Harmonic folding of Q3's and the RF path's
 noise is left out (estimated at 0.003 of noise factor).
 
+Bias
+----
+
+ptat_bias derives every current from one delta-VBE core. The LO buffer's tail
+follows the core's PTAT current. Q1, the IF followers, the detector and the
+test block take a temperature-flat current, and Q1 carries 4.75 mA at tt,
+below the fT peak that the slow HBT model puts near 1.7 mA an emitter at
+85 C. Every current is scaled by the corner's rppd. Q3's current is fed from
+VCC through rsil, so the merged stage's load drop grows with VCC. The cascode
+base sits 0.1 V below VCC, and the pair's base level rises about 0.1 V from
+1.62 to 1.98 V.
+
 Test mode
 ---------
 
