@@ -55,7 +55,7 @@ On a fresh machine, `make typ` and `make test` do all the set-up themselves.
 
 | command | what it does |
 |---|---|
-| `make typ` | the whole channel at the typical corner, with the merged core extracted from its layout; prints conversion gain and S11 (transistors) and the noise estimate (model) |
+| `make typ` | the whole channel at the typical corner, with the merged core extracted from its layout; ends with a table of conversion gain and S11 (transistors) and the noise estimate (model), each with its tag |
 | `make test` | pytest, then `signoff run` on every configuration |
 | `make corners` | the channel benches at every corner, and the IF offset under mismatch |
 | `make core` | builds the merged core's layout and signs it off alone (`signoff/core.toml`) |
