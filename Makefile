@@ -76,6 +76,7 @@ SWEEP_CORNERS := tt,slow_hot,fast_cold
 sweeps: $(DEPS) $(COSIM) $(LAYOUT)
 	-signoff sim benches/sweeps.toml sweeps --corner $(SWEEP_CORNERS) -j 3 --out build/sweeps/model
 	-signoff sim signoff/mesrx.toml compression --corner $(SWEEP_CORNERS) -j 3 --out build/sweeps/compression
+	-signoff sim benches/sweeps.toml selftest_lo --corner tt --out build/sweeps/selftest_lo
 	$(PYTHON) -m mesrx.sweeps_report build/sweeps doc
 
 clean:

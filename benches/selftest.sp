@@ -17,14 +17,16 @@ vreset reset_source 0 pwl(0 0 2n 0 2.05n {vddd})
 rreset reset_source rst_n 50
 
 * first sequence with the tone, second without; the tester answers tone_req
-* (about 46.5 and 103.5 ns) by a tone after 0.5 ns and a strobe after 1 ns
+* (about 48.5 and 105.5 ns) by a tone after 0.5 ns and a strobe after 1 ns
+* The first strobe rises a clock edge after the reset's release, because the
+* sequencer takes a strobe that is already high at the release as no edge.
 vstrobe strobe_source 0 pwl(0 0
-+ 4n 0 4.05n {vddd} 7n {vddd} 7.05n 0
-+ 47.5n 0 47.55n {vddd} 50.5n {vddd} 50.55n 0
-+ 61n 0 61.05n {vddd} 64n {vddd} 64.05n 0
-+ 104.5n 0 104.55n {vddd} 107.5n {vddd} 107.55n 0)
++ 6n 0 6.05n {vddd} 9n {vddd} 9.05n 0
++ 49.5n 0 49.55n {vddd} 52.5n {vddd} 52.55n 0
++ 63n 0 63.05n {vddd} 66n {vddd} 66.05n 0
++ 106.5n 0 106.55n {vddd} 109.5n {vddd} 109.55n 0)
 rstrobe strobe_source strobe 50
-vgate gate 0 pwl(0 0 47n 0 47.02n 1 60n 1 60.02n 0)
+vgate gate 0 pwl(0 0 49n 0 49.02n 1 62n 1 62.02n 0)
 brf rfsrc 0 v={2*vav}*v(gate)*cos(2*pi*flo*time)
 rrf rfsrc rfin 50
 
@@ -48,13 +50,13 @@ xdut rfin lo_inp lo_inn ifp ifn test_out test_en sel0 sel1 hold win_ok vcc vddd 
 .control
 set num_threads=1
 save v(vddd) v(pass) v(done) v(tone_req) v(win_ok) v(xdut.mux_out)
-tran 10p 117.5n
+tran 10p 119.5n
 let half = v(vddd)[0] / 2
 meas tran tone_req_ns when v(tone_req)=$&half rise=1
-meas tran pass_tone_v find v(pass) at=60n
-meas tran done_tone_v find v(done) at=60n
-meas tran pass_quiet_v find v(pass) at=117n
-meas tran done_quiet_v find v(done) at=117n
+meas tran pass_tone_v find v(pass) at=62n
+meas tran done_tone_v find v(done) at=62n
+meas tran pass_quiet_v find v(pass) at=119n
+meas tran done_quiet_v find v(done) at=119n
 let pass_tone = pass_tone_v gt half
 let pass_quiet = pass_quiet_v gt half
 let done_both = (done_tone_v gt half) + (done_quiet_v gt half)

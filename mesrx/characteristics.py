@@ -20,7 +20,7 @@ ROWS = (
     ("comparator_verdict", "Comparator verdicts wrong", "transistors"),
     ("comparator_verdict_mismatch", "Comparator verdicts wrong, 10 seeds at tt", "transistors"),
     ("selftest_sequence", "Self-test verdicts wrong, with the sequencer", "transistors and RTL"),
-    ("selftest_sequence_lo", "Self-test verdicts wrong, with the sequencer and the LO, tt", "transistors and RTL"),
+    ("sense_verdicts_lo", "Senses wrong with the LO running, tt", "transistors"),
     ("hold_droop", "Held detector level droop over 1 us", "transistors"),
     ("sense_verdicts", "Senses wrong, each bias nominal, doubled and halved, LO tail dead", "transistors"),
     ("sense_verdicts_mismatch", "Senses wrong, sense 2 nominal, doubled and halved, 10 seeds", "transistors"),
