@@ -17,8 +17,9 @@ vreset reset_source 0 pwl(0 0 2n 0 2.05n {vddd})
 rreset reset_source rst_n 50
 
 * one sequence with the tone, started a clock edge after the reset's release; the
-* tester answers tone_req (about 48.5 ns) by a tone after 0.5 ns
-vstrobe strobe_source 0 pwl(0 0 6n 0 6.05n {vddd} 9n {vddd} 9.05n 0)
+* tester answers tone_req (about 48.5 ns) by a tone after 0.5 ns and a strobe after 1 ns
+vstrobe strobe_source 0 pwl(0 0 6n 0 6.05n {vddd} 9n {vddd} 9.05n 0
++ 49.5n 0 49.55n {vddd} 52.5n {vddd} 52.55n 0)
 rstrobe strobe_source strobe 50
 vgate gate 0 pwl(0 0 49n 0 49.02n 1)
 brf rfsrc 0 v={2*vav}*v(gate)*cos(2*pi*flo*time)
@@ -43,11 +44,11 @@ xdut rfin lo_inp lo_inn ifp ifn test_out test_en sel0 sel1 hold win_ok vcc vddd 
 .control
 set num_threads=1
 save v(vddd) v(pass) v(done) v(tone_req)
-tran 1p 62n 0 1p
+tran 1p 63n 0 1p
 let half = v(vddd)[0] / 2
 meas tran tone_req_ns when v(tone_req)=$&half rise=1
-meas tran pass_v find v(pass) at=61.9n
-meas tran done_v find v(done) at=61.9n
+meas tran pass_v find v(pass) at=62.9n
+meas tran done_v find v(done) at=62.9n
 let wrong = (1 - (pass_v gt half)) + (1 - (done_v gt half))
 let tone_req_at = tone_req_ns * 1e9
 let pass_tone = pass_v gt half
