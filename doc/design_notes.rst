@@ -665,6 +665,18 @@ Strobe high at the release started a sequence
    versions), with hold 99.5 ps slow and 57.9 ps fast and no routing
    violation.
 
+Channel self-test started no sequence after the strobe fix
+   The channel's self-test decks raised STROBE at 4.05 ns, 0.75 ns after the
+   reset's release reached the sequencer on the 3.3 ns clock edge. With the
+   edge stages reset to one, the first sample after the release already read
+   high, so no rise was seen, TONE_REQ never rose and a sequence with the LO
+   latched neither PASS nor DONE (a 62 ns run at tt, 935 CPU s lost). The
+   decks now raise the first strobe at 6 ns, a clock edge after the release,
+   and every later tester event moves 2 ns with it (selftest bench at tt:
+   TONE_REQ at 48.5 ns, 0 wrong verdicts). The first run of the sequence with
+   the LO then left out the tester's strobe that answers TONE_REQ, so the
+   sequencer never timed the tone; the deck now has it.
+
 Comparisons in ngspice control scripts
    ``>`` in a ``.control`` section is an output redirect, so ``let x = a > b``
    wrote a file and returned a voltage. The decks compare with ``gt``.
