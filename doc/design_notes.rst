@@ -422,8 +422,12 @@ Dead LO buffer passed the self-test
    and 0.284 V against 0.243 V at fast_hot (sense_lo bench, fast_hot, run once
    outside CI). The senses with the LO cost 259 CPU s at tt, against 1073
    CPU s once taken by two sequences with the LO at the shorter settling count,
-   and the detector bench judges the tone with the LO at every corner, so no
-   self-test sequence with the LO was run.
+   and the detector bench judges the tone with the LO at every corner, so CI
+   runs the senses with the LO (sense_lo bench at tt). One self-test sequence
+   with the LO and the tone runs in ``make sweeps`` (``benches/selftest_lo.sp``,
+   row selftest_sequence_lo of ``benches/sweeps.toml``): at tt it latched PASS
+   and DONE with TONE_REQ at 48.5 ns, 0 wrong verdicts, in about 16 CPU
+   minutes (``signoff sim benches/sweeps.toml selftest_lo --corner tt``).
 
 Layout
 ------

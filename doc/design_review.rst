@@ -288,7 +288,8 @@ Review of the signed-off channel
      - Sense 0 passes the core current through a PMOS on the LO tail node,
        into which 20 uA is pushed in test mode; a dead tail turns it away.
      - sense_verdicts (tail gate on ground) at every corner;
-       sense_verdicts_lo with the LO running at tt
+       sense_verdicts_lo with the LO running at tt; one self-test sequence
+       with the LO at tt in ``make sweeps`` (0 wrong)
    * - 23
      - Verdicts under mismatch were checked only at tt. Sense 2 spread by
        45 mV sigma at fast_cold against a 0.475 V edge, and the detector
