@@ -6,7 +6,7 @@ LAYOUT := build/layout/merged_mixer.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DEPS := build/python.stamp
 
-.PHONY: typ test pytest signoff cosim layout corners deps core model selftest sweeps clean
+.PHONY: typ test pytest signoff cosim layout corners deps core model selftest sweeps mismatch clean
 
 # the table reads the values and netlists that this run wrote into its emptied out folder
 TYP := build/typ
@@ -77,6 +77,12 @@ sweeps: $(DEPS) $(COSIM) $(LAYOUT)
 	-signoff sim benches/sweeps.toml sweeps --corner $(SWEEP_CORNERS) -j 3 --out build/sweeps/model
 	-signoff sim signoff/mesrx.toml compression --corner $(SWEEP_CORNERS) -j 3 --out build/sweeps/compression
 	$(PYTHON) -m mesrx.sweeps_report build/sweeps doc
+
+# Ten seeds at three corners cost about 200 CPU minutes, far past the 30 minutes that CI
+# has on 8 cores, so these rows live outside signoff/. A failing row keeps its record.
+MISMATCH_CORNERS := slow_hot,fast_cold,slow_cold
+mismatch: $(DEPS) $(COSIM) $(LAYOUT)
+	-signoff sim benches/mismatch.toml detector --corner $(MISMATCH_CORNERS) -j $(JOBS) --out build/mismatch
 
 clean:
 	rm -rf build

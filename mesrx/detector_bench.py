@@ -64,6 +64,7 @@ def main():
         run(deck, folder, "four")
         four = read_raw(folder / "four.raw", NODES)
         fit = fit_phases(steps(four, OUTPUT, 4, settle=SEGMENT), QUARTERS)
+        rest = at(four, OUTPUT, TONE - 50e-12)
         worst = worst_phase_deg(fit)
 
         # fifth tone at the fitted worst phase, after the held level is judged alone
@@ -88,6 +89,7 @@ def main():
     except (SimulationError, RawFileError, ValueError, KeyError) as error:
         sys.exit(f"detector: {error}")
 
+    print(f"output_rest_v = {rest:.4f}")
     print(f"output_step_fit_a_mv = {fit.a * 1e3:.3f}")
     print(f"output_step_fit_b_mv = {fit.b * 1e3:.3f}")
     print(f"output_step_min_mv = {worst_step(fit) * 1e3:.3f}")
