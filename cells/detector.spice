@@ -1,29 +1,21 @@
 .subckt detector vcc gnd rf1 idet itest hold_b clamp_ref limit_ref pbias held
 
 * bias reference
-xq_reference1 idet idet gnd gnd npn13G2 Nx=1    $ eight at 100 ua against four detector instances at 50 ua
+xq_reference1 idet idet gnd gnd npn13G2 Nx=1    $ two references against two detector instances, 100 ua in all
 xq_reference2 idet idet gnd gnd npn13G2 Nx=1
-xq_reference3 idet idet gnd gnd npn13G2 Nx=1
-xq_reference4 idet idet gnd gnd npn13G2 Nx=1
-xq_reference5 idet idet gnd gnd npn13G2 Nx=1
-xq_reference6 idet idet gnd gnd npn13G2 Nx=1
-xq_reference7 idet idet gnd gnd npn13G2 Nx=1
-xq_reference8 idet idet gnd gnd npn13G2 Nx=1
 xc_reference idet gnd cap_cmim w=10u l=10u     $ grounds the reference at rf
 xr_bias idet base gnd rppd w=0.5u l=7u         $ about 4 kohm, far above the base reactance and small against base current
 
 * square-law device
-xc_tap rf1 base cap_cmim w=9u l=9u             $ 122 fF, passes 84% of rf1 to the detector bases
-xq_detect1 collector base gnd gnd npn13G2 Nx=1    $ separate instances, each with its own area draw; the step follows the total current
+xc_tap rf1 base cap_cmim w=8u l=8u             $ 96 fF, large against both detector bases
+xq_detect1 collector base gnd gnd npn13G2 Nx=1  $ two single-emitter instances double the step current for a small load on the tank
 xq_detect2 collector base gnd gnd npn13G2 Nx=1
-xq_detect3 collector base gnd gnd npn13G2 Nx=1
-xq_detect4 collector base gnd gnd npn13G2 Nx=1
-xw_base base gnd cparasitic c=3f
+xw_base base gnd cparasitic c=2f
 xc_ripple collector gnd cap_cmim w=6u l=6u     $ shorts the 61 GHz collector current
 xw_collector collector gnd cparasitic c=3f
 
 * current mirror turns the rise in collector current into a rising output
-xm_diode collector collector vcc vcc sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u     $ 1:16 mirror; wide, keeps the collector 0.6 V above ground at slow_cold
+xm_diode collector collector vcc vcc sg13_hv_pmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u     $ wide, keeps the collector 0.6 V above ground at slow_cold
 xm_output output collector vcc vcc sg13_hv_pmos w=20u l=0.45u ng=1 m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xm_offset output itest gnd gnd sg13_hv_nmos w=16u l=0.5u ng=1 m=10 as=5.44p ad=5.44p ps=32.68u pd=32.68u    $ takes 0.5 mA of the 0.8 mA, so the load can be large
 xr_load output gnd gnd rppd w=1u l=12.5u           $ 3.3 kohm, 1 V at the remaining 0.3 mA
