@@ -78,7 +78,7 @@ sweeps: $(DEPS) $(COSIM) $(LAYOUT)
 	-signoff sim signoff/mesrx.toml compression --corner $(SWEEP_CORNERS) -j 3 --out build/sweeps/compression
 	$(PYTHON) -m mesrx.sweeps_report build/sweeps doc
 
-# Ten seeds at three corners cost about 200 CPU minutes, far past the 30 minutes that CI
+# Ten seeds at three corners cost about 250 CPU minutes, far past the 30 minutes that CI
 # has on 8 cores, so these rows live outside signoff/. A failing row keeps its record.
 MISMATCH_CORNERS := slow_hot,fast_cold,slow_cold
 mismatch: $(DEPS) $(COSIM) $(LAYOUT)

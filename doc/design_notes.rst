@@ -265,6 +265,38 @@ Detector step small at slow_hot
    13 mV, and the no-tone margin is 25 mV at tt, slow_hot and fast_hot
    (detector bench).
 
+Detector rest level under mismatch
+   The detector output rests at eight times the detector current less the
+   0.5 mA sink, on 3.3 kohm, so the 10% sigma of the ratio of two detector
+   instances to two references moves the rest level by about 0.26 V a
+   sigma, and a rest level far from about 0.8 V costs step. Under 10 seeds
+   at slow_hot the step ranged from 24.8 to 48.0 mV, and seed 4, resting at
+   0.47 V against 0.85 V for the nominal part, read the tone as absent
+   (detector bench, slow_hot, commit 4684005). With the held level 24 mV
+   below the low edge, a step of about 34 mV or less is read as absent at
+   slow_hot. At fast_cold the same seed rests at 0.60 V, its step passes the
+   high edge, and the limiter brings the node back inside only after about
+   7 ns, so WIN_OK was still rising at the read (detector bench, fast_cold,
+   commit 4684005).
+
+Detector with four instances against eight
+   Emitter resistors would cut the rectified step unless bypassed for the
+   whole read, which takes hundreds of pF, and every added detector
+   instance loads rf1, whose 140 pH tank resonates about 49 fF at 61 GHz.
+   Four detector instances at 50 uA in all against eight references at
+   100 uA, with a 1:16 PMOS mirror and the tap grown from 96 to 122 fF, cut
+   the ratio's sigma from 10% to 6.1%. rf1 then saw 18.7 fF and 0.89 mS
+   where it saw 11.1 fF and 0.67 mS (detector cell alone, .ac at 61 GHz, tt,
+   scratch runs). The channel gain fell from 22.40 to 22.08 dB at tt and from
+   17.19 to 16.75 dB at slow_hot (homodyne bench, commit 3729b79 against a
+   scratch copy of 616ec72). The nominal step at slow_hot fell from 40.4 to
+   34.9 mV, and seed 1 read the tone as absent with a 33.9 mV step (detector
+   bench, slow_hot, commit f1021ce, stopped after 3 of 11 runs). A 1:20
+   mirror with a 0.75 mA sink gave no more step (34.5 mV nominal) and seed 1
+   still failed with 33.9 mV (scratch copy). The cell went back to two
+   instances against two, and the mismatch finding of the design review
+   stays open for the detector.
+
 Senses followed the mirror references
    Sense 1 was a VBE copy through an emitter resistor (0.387 V nominal,
    0.574 V doubled and 0.278 V halved against a 0.195 to 0.426 V window at

@@ -295,9 +295,14 @@ Review of the signed-off channel
        read the tone as absent on 6 of 10 parts at slow_hot.
      - serious
      - Sense 2 is a current difference on a divider at the window's middle,
-       with two replica instances a side. The detector was not changed.
+       with two replica instances a side. The detector is unchanged. Four
+       detector instances against eight references cut the ratio's sigma
+       from 10% to 6.1%, but the larger load on rf1 took the slow_hot step
+       from 40.4 to 34.9 mV and a seed still read the tone as absent.
      - sense_verdicts_mismatch at slow_hot, slow_cold and fast_cold; the
-       detector under mismatch at those corners is still open
+       detector's verdicts under 10 seeds at those corners (``make
+       mismatch``, outside CI) still fail on seed 4 at slow_hot and
+       fast_cold, so this part stays open
    * - 24
      - The droop run stopped at 1.010 us and the detector bench read at
        1.016 us; ``np.interp`` returned the last sample.
