@@ -273,8 +273,8 @@ Detector rest level under mismatch
    at slow_hot the step ranged from 24.8 to 48.0 mV, and seed 4, resting at
    0.47 V against 0.85 V for the nominal part, read the tone as absent
    (detector bench, slow_hot, commit 4684005). With the held level 24 mV
-   below the low edge, a step of about 34 mV or less is read as absent at
-   slow_hot. At fast_cold the same seed rests at 0.60 V, its step passes the
+   below the low edge, every other seed gave 35.4 mV or more and read right,
+   and 33.9 mV read as absent in the trial below. At fast_cold the same seed rests at 0.60 V, its step passes the
    high edge, and the limiter brings the node back inside only after about
    7 ns, so WIN_OK was still rising at the read (detector bench, fast_cold,
    commit 4684005).

@@ -302,7 +302,8 @@ Review of the signed-off channel
      - sense_verdicts_mismatch at slow_hot, slow_cold and fast_cold; the
        detector's verdicts under 10 seeds at those corners (``make
        mismatch``, outside CI) still fail on seed 4 at slow_hot and
-       fast_cold, so this part stays open
+       fast_cold, so this part stays open; seeds 8 to 10 at fast_cold and 3
+       to 10 at slow_cold have not run
    * - 24
      - The droop run stopped at 1.010 us and the detector bench read at
        1.016 us; ``np.interp`` returned the last sample.

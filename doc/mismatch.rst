@@ -18,10 +18,11 @@ Commit 4684005, with the detector as signed off, one command a corner::
 
    signoff sim benches/mismatch.toml detector --corner CORNER -j 3 --out build/mismatch/CORNER
 
-fast_cold ran with ``-j 2`` and slow_cold with ``--samples 2``. Each row
-covers the nominal part and the seeds that ran. The no-tone margin is the
-low edge less the held level on the comparator node, and the rest level is
-the detector output before the tone.
+fast_cold ran with ``-j 2`` and was stopped after seed 7, and slow_cold ran
+with ``--samples 2``, for lack of time. Each row covers the nominal part and
+the seeds that ran. The no-tone margin is the low edge less the held level
+on the comparator node, and the rest level is the detector output before
+the tone.
 
 .. list-table::
    :header-rows: 1
@@ -39,23 +40,24 @@ the detector output before the tone.
      - 23.7
      - 0.469 to 0.998
    * - fast_cold
-     - FC_SEEDS
+     - 1 to 7
      - 1 (seed 4)
-     - FC_STEP
-     - FC_MARGIN
-     - FC_REST
+     - 257.2
+     - 25.3
+     - 0.602 to 1.166
    * - slow_cold
-     - SC_SEEDS
-     - SC_WRONG
-     - SC_STEP
-     - SC_MARGIN
-     - SC_REST
+     - 1 and 2
+     - 0
+     - 125.0
+     - 23.0
+     - 0.723 to 0.922
 
 At slow_hot, seed 4 rests at 0.47 V against 0.85 V for the nominal part,
 and its 24.8 mV step leaves the node below the low edge at the read, so the
-tone reads as absent. A step of about 34 mV or less is read as absent at
-slow_hot. At fast_cold the same seed rests at 0.60 V, its step passes the
+tone reads as absent. Every other seed gave 35.4 mV or more and read right.
+At fast_cold the same seed rests at 0.60 V, its step passes the
 high edge, and the limiter brings the node back inside only after about
 7 ns, so WIN_OK is still rising at the read (0.51 V against a 0.54 V
 threshold). The row is therefore not met at either corner, and the
 detector's part of the mismatch finding in the design review stays open.
+Seeds 8 to 10 at fast_cold and 3 to 10 at slow_cold did not run.
