@@ -62,6 +62,7 @@ On a fresh machine, `make typ` and `make test` do all the set-up themselves.
 | `make model` | fits the Python model from its block benches at every corner and compares its gain with the channel's homodyne |
 | `make selftest` | the sequencer's self-checking Icarus bench and reset test, then the OpenROAD flow |
 | `make sweeps` | gain and S11 across the band, compression curves, IF response, noise contributions and one self-test sequence at tt, slow_hot and fast_cold; writes `doc/sweeps.rst` and the datasheet's plots, failures included; then one self-test sequence with the LO running at tt, whose verdict it prints |
+| `make mismatch` | the detector bench under 10 mismatch seeds at slow_hot, fast_cold and slow_cold (`benches/mismatch.toml`), about 250 CPU minutes, failures kept; results in `doc/mismatch.rst` |
 | `make cosim` | builds the sequencer for ngspice's d_cosim (Icarus) |
 | `make layout` | the merged core's GDS only, into `build/layout/` |
 
