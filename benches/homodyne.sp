@@ -1,5 +1,10 @@
 mesrx homodyne conversion gain
 .include $ROOT/cells/mesrx_channel.spice
+
+* A 1 tohm shunt on every node lets the channel find its operating point at
+* fast_cold, where gmin and source stepping otherwise stopped at an rhigh of the
+* test block.
+.options rshunt=1e12
 .param flo=61e9 tseg={200/flo} prf_dbm=-40
 .param vav={sqrt(2*50*1e-3*pow(10,prf_dbm/10))}
 

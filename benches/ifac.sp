@@ -1,6 +1,11 @@
 mesrx if path response
 .include $ROOT/benches/stage1_fixture.inc
 
+* A 1 tohm shunt on every node lets the channel find its operating point at
+* fast_cold, where gmin and source stepping otherwise stopped at an rhigh of the
+* test block.
+.options rshunt=1e12
+
 * rf input terminated, test current into the pair collectors
 rrf rfin 0 50
 iif ifx ifxn dc 0 ac 1m

@@ -1,5 +1,10 @@
 mesrx if offset from lo self-mixing
 .include $ROOT/cells/mesrx_channel.spice
+
+* A 1 tohm shunt on every node lets the channel find its operating point at
+* fast_cold, where gmin and source stepping otherwise stopped at an rhigh of the
+* test block.
+.options rshunt=1e12
 .param flo=61e9
 
 * supplies

@@ -3,6 +3,11 @@ mesrx bias and lo senses through the window comparator, no rf
 .include @NETLIST@
 .include @TOP@
 
+* A 1 tohm shunt on every node lets the channel find its operating point at
+* fast_cold, where gmin and source stepping otherwise stopped at an rhigh of the
+* test block.
+.options rshunt=1e12
+
 * supplies
 vcc vcc 0 {vdd}
 vlogic vddd 0 {vddd}

@@ -1,6 +1,11 @@
 mesrx input match
 .include $ROOT/cells/mesrx_channel.spice
 
+* A 1 tohm shunt on every node lets the channel find its operating point at
+* fast_cold, where gmin and source stepping otherwise stopped at an rhigh of the
+* test block.
+.options rshunt=1e12
+
 * supplies
 vcc vcc 0 {vdd}
 vlogic vddd 0 {vddd}

@@ -1,6 +1,11 @@
 mesrx lna first stage loaded by the merged stage
 .include $ROOT/benches/stage1_fixture.inc
 
+* A 1 tohm shunt on every node lets the channel find its operating point at
+* fast_cold, where gmin and source stepping otherwise stopped at an rhigh of the
+* test block.
+.options rshunt=1e12
+
 * ports at the rf input and at the stage-1 output
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 p2 0 dc 0 ac 0 portnum 2 z0 50

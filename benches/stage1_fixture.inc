@@ -10,7 +10,7 @@ xbias vcc 0 ilna ilo iif idet itest vcas vbsw isense0 isense1 ptat_bias
 xlna rfin rf1 vcc 0 ilna vcas lna_stage1
 xmix rf1 lop lon ifx ifxn e3 vcc 0 vbsw merged_mixer
 xle3 e3 0 coil l=50p
-xlo lo_inp lo_inn lop lon vcc 0 ilo lo_buffer
+xlo lo_inp lo_inn lop lon vcc 0 ilo lo_tail lo_buffer
 xif ifx ifxn ifp ifn vcc 0 iif if_buffer
 xdet vcc 0 rf1 idet itest vddd clamp_ref limit_ref vcc held detector
 rclamp1 vcc clamp_ref 10k

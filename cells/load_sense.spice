@@ -14,7 +14,7 @@ xr_reference_emitter1 reference_emitter1 gnd gnd rsil w=1u l=164.8u    $ 1.15 ko
 xr_reference_emitter2 reference_emitter2 gnd gnd rsil w=1u l=164.8u
 xq_replica1 replica_collector replica_base replica_emitter1 gnd npn13G2 Nx=1
 xq_replica2 replica_collector replica_base replica_emitter2 gnd npn13G2 Nx=1
-xr_replica_drop replica replica_collector gnd rppd w=1u l=11.5u    $ 3 kohm, keeps the replica under 1.5 v of vce at 1.98 v
+xr_replica_drop replica replica_collector gnd rppd w=1u l=27u    $ 7 kohm, keeps the replica under 1.5 v of vce at 1.98 v when selecting sense 2 kicks the replica node up
 xr_replica_emitter1 replica_emitter1 gnd gnd rsil w=1u l=164.8u
 xr_replica_emitter2 replica_emitter2 gnd gnd rsil w=1u l=164.8u
 xr_replica_load vcc replica gnd rsil w=2u l=934u    $ 3.35 kohm

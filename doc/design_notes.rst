@@ -1037,6 +1037,39 @@ Run time of CI
         - 4 or less each
         - 0.7
 
+Run of CI after the review's repairs
+   One ``.ci/run`` in a clean clone of commit 873a212, with an empty HOME,
+   took 2039 s of wall time on 8 cores, over the 30-minute budget, and ended
+   SIGNOFF PASS for ``core.toml`` and SIGNOFF FAIL for ``mesrx.toml``. Each
+   failure was a fault of the change, found by that run:
+
+   - The LO buffer gained a port for the LO sense, and the fixtures of the
+     stability, IF response and model benches still placed it with the old
+     ports, so those benches did not run. Both fixtures now pass the tail
+     node.
+   - At fast_cold the homodyne, S-parameter and compression decks found no
+     operating point (gmin stepping stopped at a singular matrix at an rhigh
+     of the test block, then source stepping failed), and so did one case of
+     the sense bench at slow_cold under the planted fault long_q3_reference_feed.
+     The channel decks now put a 1 Tohm shunt on every node, as the bias deck
+     already did; the S-parameter deck then ran at fast_cold (S11 -10.79 dB,
+     unchanged).
+   - In test mode, selecting sense 2 kicked the load sense's replica node up
+     through the gate-drain capacitance of its 200 um NMOS, and the replica
+     HBT's collector followed it: 1.664 V of VCE at tt and 1.787 V at
+     fast_cold (headroom bench, -10 dBm). The replica's collector drop went
+     from 3 to 7 kohm, which leaves its current and the replica node as they
+     were and lowers its VCE by about 0.4 V.
+
+   With the model's fixture unable to run, the noise figure row had no value,
+   so the planted fault short_stage1_load could catch nothing in that run.
+   The benches took, summed over their runs from the files' times with every
+   core busy: detector 15 runs, headroom 5, model 5, compression 5, selftest
+   5, offset 30, homodyne 5, sense, sense_lo and sense_mismatch 36, bias 90,
+   and the short benches; the spec group took 1915 s and the faults 106 s.
+   No whole CI run was made after these fixes; the benches that failed were
+   run again one at a time (below).
+
 Operating point of one mismatch draw
    In the CI run above, seed 28 of the bias bench at slow_cold found no
    operating point (gmin and source stepping both failed, and the five bias

@@ -43,7 +43,7 @@ Figures from spec/values.csv of the .ci/run of commit 5fd5bae in a clean clone (
 | Sequencer routing violations | at most 0 | 0 | 0 | tt | routed |
 <!-- end of results -->
 
-In the same run both configurations ended SIGNOFF PASS. The merged core passed the kit's DRC deck with no error and matched its schematic in LVS, and its own gain row held at tt, slow_hot and fast_cold (`signoff/core.toml`). The five planted faults each failed their row: the missing start-up device (bias_startup), the halved core current (sense_verdicts), a pair device on the wrong load (LVS), the stage-1 load resistor drawn a tenth of its length (noise_figure, through the model) and a bias sense read two cycles early in the sequencer (sequencer_bench). The IF offset stretch row stays unmet after three recorded attempts (`signoff/pending`, `doc/design_notes.rst`). Model P1dB, compression curves and gain across the band are in `doc/sweeps.rst`, made by `make sweeps`.
+The table above comes from the run of 5fd5bae, before the repairs of the latest design review: Q1's current designed for 85 C, the headroom held up to -10 dBm (the datasheet's absolute maximum input), the LO sense, the faster and mismatch-checked senses, and the block-by-block model. The only `.ci/run` made since, of commit 873a212, ended SIGNOFF PASS for `core.toml` and SIGNOFF FAIL for `mesrx.toml`; its failures were mended after it and those benches run again one at a time, and no whole run has been made since (`doc/design_notes.rst`, Run of CI after the review's repairs). The planted faults are six: the missing start-up device (bias_startup), the halved core current (sense_verdicts), Q3's reference feed drawn at twice its length (sense_verdicts), a pair device on the wrong load (LVS), the stage-1 load resistor drawn a tenth of its length (noise_figure, through the model) and a bias sense read two cycles early in the sequencer (sequencer_bench). Two figures stay unmet and are listed in `signoff/pending`: the IF offset stretch row after four recorded attempts (`doc/if_offset/`), and the detector's verdicts under 10 mismatch seeds at slow_hot and fast_cold, which `make mismatch` runs outside CI (`doc/mismatch.rst`). Model P1dB, compression curves and gain across the band are in `doc/sweeps.rst`, made by `make sweeps`.
 
 ## Sign-off
 
