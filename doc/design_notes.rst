@@ -1067,8 +1067,26 @@ Run of CI after the review's repairs
    core busy: detector 15 runs, headroom 5, model 5, compression 5, selftest
    5, offset 30, homodyne 5, sense, sense_lo and sense_mismatch 36, bias 90,
    and the short benches; the spec group took 1915 s and the faults 106 s.
-   No whole CI run was made after these fixes; the benches that failed were
-   run again one at a time (below).
+   No whole CI run was made after these fixes. The benches that failed were
+   run again one at a time on commit 199d889: stability, IF response and
+   S-parameters at every corner (S11 -10.79 dB at fast_cold, K at least 108,
+   IF response at most 0.47 dB), the model at tt and fast_cold (noise
+   estimate 5.92 and 4.43 dB, gain error 0.041 and 0.068 dB), the homodyne at
+   fast_cold (26.23 dB), compression at fast_cold and tt (-22.08 and
+   -20.07 dBm), power (33.6 mW at tt), the sense bench at every corner (0
+   wrong) and the headroom bench at tt and fast_cold (1.351 and 1.458 V, the
+   pair at fast_cold with the LO at 64 GHz, the replica no longer the
+   highest). The planted fault long_q3_reference_feed, applied to a scratch
+   copy with its layout rebuilt, failed sense_verdicts at tt and slow_cold as
+   it must.
+
+   The CI run is over its budget even without the model bench, which adds
+   about 15 CPU minutes and its planted fault about 15 more. Summed file
+   times per bench in that run: selftest 98 CPU minutes (995 s at tt, against
+   203 s before the settle count went to 8 cycles, a rise that the longer
+   sequence explains only in part), detector 96, headroom 49 (520 s at tt
+   with gear integration), offset 20, compression 19, homodyne 13, bias 6,
+   sense_lo 5, sense_mismatch 4, flow 2.5, the rest under 2 each.
 
 Operating point of one mismatch draw
    In the CI run above, seed 28 of the bias bench at slow_cold found no
