@@ -1074,9 +1074,15 @@ Run of CI after the review's repairs
    estimate 5.92 and 4.43 dB, gain error 0.041 and 0.068 dB), the homodyne at
    fast_cold (26.23 dB), compression at fast_cold and tt (-22.08 and
    -20.07 dBm), power (33.6 mW at tt), the sense bench at every corner (0
-   wrong) and the headroom bench at tt and fast_cold (1.351 and 1.458 V, the
-   pair at fast_cold with the LO at 64 GHz, the replica no longer the
-   highest). The planted fault long_q3_reference_feed, applied to a scratch
+   wrong) and the headroom bench at tt, fast_cold, fast_hot and slow_hot
+   (1.351, 1.458, 1.466 and 1.340 V; the pair at fast_cold with the LO at
+   64 GHz and the LO buffer at fast_hot are the highest, the replica no
+   longer). Later runs on commit 88d47f9 gave the model at slow_hot,
+   slow_cold and fast_hot (noise estimate 8.66 dB at slow_hot, gain error at
+   most 0.043 dB), the homodyne at tt, slow_hot, slow_cold and fast_hot
+   (17.19 dB at slow_hot), compression at slow_hot, slow_cold and fast_hot
+   (-20.82 dBm at slow_cold) and the offset deck without mismatch at four
+   corners. The planted fault long_q3_reference_feed, applied to a scratch
    copy with its layout rebuilt, failed sense_verdicts at tt and slow_cold as
    it must.
 
