@@ -1081,8 +1081,9 @@ Run of CI after the review's repairs
    slow_cold and fast_hot (noise estimate 8.66 dB at slow_hot, gain error at
    most 0.043 dB), the homodyne at tt, slow_hot, slow_cold and fast_hot
    (17.19 dB at slow_hot), compression at slow_hot, slow_cold and fast_hot
-   (-20.82 dBm at slow_cold) and the offset deck without mismatch at four
-   corners. The planted fault long_q3_reference_feed, applied to a scratch
+   (-20.82 dBm at slow_cold), the offset deck at four corners and under 30
+   seeds at tt (-30.44 mV at 3 sigma, as in the CI run), and the sense
+   benches with the LO and under mismatch (0 wrong). The planted fault long_q3_reference_feed, applied to a scratch
    copy with its layout rebuilt, failed sense_verdicts at tt and slow_cold as
    it must.
 
