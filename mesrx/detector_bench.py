@@ -8,17 +8,18 @@ from mesrx.spice import SimulationError, fill, run, spiceinit
 
 # timing of benches/detector.sp and benches/hold_droop.sp, in s
 # The lo starts with the run and its leakage lifts the detector output by about 0.15 V
-# with a time constant near 2 ns, so the level is held only at 8 ns. Both verdicts are
-# read 8 ns after their event, the sequencer's tone cycles and synchroniser at 1 GHz.
+# with a time constant near 2 ns, so the level is held only at 8 ns. The tone comes two
+# cycles after hold, as in the sequence, and the step and both verdicts are read 5 ns
+# after it starts. The four-phase run stays quiet until then, so it gives the no-tone
+# verdict at that time.
 HOLD = 8e-9
-TONE = HOLD + 0.5e-9
-SEGMENT = 2e-9
+TONE = HOLD + 2e-9
 READ = 5e-9
-VERDICT = 8e-9
-QUIET_READ = HOLD + VERDICT
-LATE_TONE = QUIET_READ + 0.5e-9
+VERDICT = TONE + READ
+FOUR_TONE = VERDICT + 0.5e-9
+SEGMENT = 2e-9
 LONGEST_DELAY = 1e-6
-DROOP_END = QUIET_READ + LONGEST_DELAY
+DROOP_END = VERDICT + LONGEST_DELAY
 QUARTERS = (0, 90, 180, 270)
 OUTPUT = "xdut.xdet.output"
 NODE = "xdut.mux_out"
@@ -56,28 +57,32 @@ def main():
     try:
         spiceinit(folder)
 
-        # Four quarter-turn phases. The phase is fitted on the detector output, ahead of
-        # the limiter, because a limited step on the comparator node says nothing of phase.
+        # Four quarter-turn phases after the no-tone read. The phase is fitted on the detector
+        # output, ahead of the limiter, because a limited step on the comparator node says
+        # nothing of phase.
         deck = fill(template, common | {f"PHASE{k}": p for k, p in enumerate(QUARTERS)}
-                    | {"TTONE": f"{TONE * 1e9:.3f}n", "TSTOP": f"{(TONE + 4 * SEGMENT) * 1e9 + 0.1:.3f}n",
-                       "RAW": "four.raw"})
+                    | {"TTONE": f"{FOUR_TONE * 1e9:.3f}n",
+                       "TSTOP": f"{(FOUR_TONE + 4 * SEGMENT) * 1e9 + 0.1:.3f}n", "RAW": "four.raw"})
         run(deck, folder, "four")
         four = read_raw(folder / "four.raw", NODES)
-        fit = fit_phases(steps(four, OUTPUT, 4, settle=SEGMENT), QUARTERS)
-        rest = at(four, OUTPUT, TONE - 50e-12)
+        fit = fit_phases(steps(four, OUTPUT, 4, FOUR_TONE, SEGMENT), QUARTERS)
+        rest = at(four, OUTPUT, FOUR_TONE - 50e-12)
         worst = worst_phase_deg(fit)
+        quiet_margin = at(four, LOW_EDGE, VERDICT) - at(four, NODE, VERDICT)
+        quiet_verdict = in_window(four, VERDICT, vddd)
 
-        # fifth tone at the fitted worst phase, after the held level is judged alone
+        # fifth tone at the fitted worst phase
         deck = fill(template, common | {f"PHASE{k}": f"{worst:.3f}" for k in range(4)}
-                    | {"TTONE": f"{LATE_TONE * 1e9:.3f}n",
-                       "TSTOP": f"{(LATE_TONE + VERDICT) * 1e9 + 0.1:.3f}n", "RAW": "fifth.raw"})
+                    | {"TTONE": f"{TONE * 1e9:.3f}n", "TSTOP": f"{VERDICT * 1e9 + 0.1:.3f}n",
+                       "RAW": "fifth.raw"})
         run(deck, folder, "fifth")
         fifth = read_raw(folder / "fifth.raw", NODES)
-        step = steps(fifth, NODE, 1, LATE_TONE)[0]
-        step_test_out = steps(fifth, "test_out", 1, LATE_TONE)[0]
-        quiet_margin = at(fifth, LOW_EDGE, QUIET_READ) - at(fifth, NODE, QUIET_READ)
-        tone_verdict = in_window(fifth, LATE_TONE + VERDICT, vddd)
-        quiet_verdict = in_window(fifth, QUIET_READ, vddd)
+        step = steps(fifth, NODE, 1)[0]
+        step_test_out = steps(fifth, "test_out", 1)[0]
+        tone_margin = at(fifth, NODE, VERDICT) - at(fifth, LOW_EDGE, VERDICT)
+        tone_verdict = in_window(fifth, VERDICT, vddd)
+        win_ok_tone = at(fifth, "win_ok", VERDICT) / vddd
+        win_ok_quiet = at(four, "win_ok", VERDICT) / vddd
 
         # held level over the longest tone delay, no lo
         deck = fill(root / "benches" / "hold_droop.sp", common | {"RAW": "droop.raw",
@@ -85,7 +90,7 @@ def main():
         run(deck, folder, "droop")
         droop = read_raw(folder / "droop.raw", [NODE, "win_ok"])
         late_verdict = in_window(droop, DROOP_END, vddd)
-        droop_mv = 1e3 * (at(droop, NODE, DROOP_END) - at(droop, NODE, QUIET_READ))
+        droop_mv = 1e3 * (at(droop, NODE, DROOP_END) - at(droop, NODE, VERDICT))
     except (SimulationError, RawFileError, ValueError, KeyError) as error:
         sys.exit(f"detector: {error}")
 
@@ -97,6 +102,9 @@ def main():
     print(f"step_min_mv = {step * 1e3:.3f}")
     print(f"step_min_test_out_mv = {step_test_out * 1e3:.3f}")
     print(f"no_tone_margin_mv = {quiet_margin * 1e3:.3f}")
+    print(f"tone_margin_mv = {tone_margin * 1e3:.3f}")
+    print(f"win_ok_tone_of_vddd = {win_ok_tone:.3f}")
+    print(f"win_ok_no_tone_of_vddd = {win_ok_quiet:.3f}")
     print(f"verdict_tone = {int(tone_verdict)}")
     print(f"verdict_no_tone = {int(quiet_verdict)}")
     print(f"verdict_no_tone_late = {int(late_verdict)}")
