@@ -52,7 +52,7 @@ vlo_tail lo_tail 0 0.65
 
 * cells
 xdetector vcc_detector 0 rf1 idet itest hold_b clamp_ref limit_ref pbias held detector
-xmux vcc_mux vddd_mux 0 isense0 isense1 sense2 held itest test_en sel0 sel1 hold hold_b ibias lo_tail test_supply mux_out test_out analog_mux
+xmux vcc_mux vddd_mux 0 isense0 isense1 sense2 held itest test_en sel0 sel1 hold hold_b clamp_ref ibias lo_tail test_supply mux_out test_out analog_mux
 xcomparator vcc_comparator vddd 0 mux_out test_en ibias clamp_ref limit_ref pbias win_ok window_comparator
 
 * loads

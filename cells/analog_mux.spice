@@ -1,10 +1,10 @@
-.subckt analog_mux vcc vddd gnd isense0 isense1 sense2 held itest test_en sel0 sel1 hold hold_b ibias lo_tail test_supply mux_out test_out
+.subckt analog_mux vcc vddd gnd isense0 isense1 sense2 held itest test_en sel0 sel1 hold hold_b clamp_ref ibias lo_tail test_supply mux_out test_out
 
 * switched supply
-* every level shifter, the tracking string and the test buffer hang on it, so receive mode draws no static current
+* every level shifter and the test buffer hang on it, so receive mode draws no static current
 xm_enable enable_b test_en gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xr_enable vcc enable_b gnd rppd w=0.5u l=190u
-xm_supply test_supply enable_b vcc vcc sg13_hv_pmos w=160u l=0.45u ng=1 as=54.4p ad=54.4p ps=320.68u pd=320.68u    $ wide, the tracking string and sense 2's mirror need test_supply near vcc
+xm_supply test_supply enable_b vcc vcc sg13_hv_pmos w=160u l=0.45u ng=1 as=54.4p ad=54.4p ps=320.68u pd=320.68u    $ wide, sense 2's mirror needs test_supply near vcc
 xw_enable_b enable_b gnd cparasitic c=5f
 xw_test_supply test_supply gnd cparasitic c=10f
 
@@ -33,8 +33,10 @@ xw_select1 select1 gnd cparasitic c=5f
 * hold level shifter
 xm_hold_invert hold_b hold gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xr_hold_invert test_supply hold_b gnd rppd w=0.5u l=95u
-xm_hold hold_high hold_b gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr_hold test_supply hold_high gnd rppd w=0.5u l=95u
+* an inverter gives the join its gate within 0.2 ns of the clamp's, so their charges
+* meet on the held node before the tone can arrive
+xm_hold_up hold_high hold_b test_supply test_supply sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_hold_down hold_high hold_b gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xw_hold_b hold_b gnd cparasitic c=3f
 xw_hold_high hold_high gnd cparasitic c=3f
 
@@ -68,12 +70,10 @@ xw_lo_bias_gate lo_bias_gate gnd cparasitic c=3f
 xw_lo_threshold lo_threshold gnd cparasitic c=3f
 xw_isense0 isense0 gnd cparasitic c=5f
 
-* detector leg: the tracking level until hold, then the held node
-* the node waits near the clamp level, so joining moves little charge onto the held node
-xm_track detector_leg hold_b track_ref gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* detector leg: the clamp level until hold, then the held node
+* the leg waits at the held node's own level, so joining moves little charge onto it
+xm_track detector_leg hold_b clamp_ref gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm_join detector_leg hold_high held gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr_track_top test_supply track_ref gnd rppd w=1u l=87.1u    $ 25 kohm string, settles the node within the 4 ns before hold
-xr_track_bottom track_ref gnd gnd rppd w=1u l=9.82u
 xw_detector_leg detector_leg gnd cparasitic c=3f
 
 * select tree, every switch off with test_en low

@@ -13,7 +13,7 @@ xif ifx ifxn ifp ifn vcc gnd iif if_buffer
 
 * test block
 xdet vcc gnd rf1 idet itest hold_b clamp_ref limit_ref pbias held detector
-xmux vcc vddd gnd isense0 isense1 sense2 held itest test_en sel0 sel1 hold hold_b ibias lo_tail test_supply mux_out test_out analog_mux
+xmux vcc vddd gnd isense0 isense1 sense2 held itest test_en sel0 sel1 hold hold_b clamp_ref ibias lo_tail test_supply mux_out test_out analog_mux
 xwin vcc vddd gnd mux_out test_en ibias clamp_ref limit_ref pbias win_ok window_comparator
 xload_sense vcc gnd ifx ifxn itest test_supply sense2 load_sense
 

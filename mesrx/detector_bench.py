@@ -41,6 +41,11 @@ def in_window(record, t, vddd):
     return at(record, "win_ok", t) > vddd / 2
 
 
+def verdicts(tone_record, quiet_record, vddd):
+    """WIN_OK in the window 5 ns after the tone starts, with the tone and at the same time without it."""
+    return in_window(tone_record, VERDICT, vddd), in_window(quiet_record, VERDICT, vddd)
+
+
 def main():
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -69,7 +74,6 @@ def main():
         rest = at(four, OUTPUT, FOUR_TONE - 50e-12)
         worst = worst_phase_deg(fit)
         quiet_margin = at(four, LOW_EDGE, VERDICT) - at(four, NODE, VERDICT)
-        quiet_verdict = in_window(four, VERDICT, vddd)
 
         # fifth tone at the fitted worst phase
         deck = fill(template, common | {f"PHASE{k}": f"{worst:.3f}" for k in range(4)}
@@ -80,7 +84,7 @@ def main():
         step = steps(fifth, NODE, 1)[0]
         step_test_out = steps(fifth, "test_out", 1)[0]
         tone_margin = at(fifth, NODE, VERDICT) - at(fifth, LOW_EDGE, VERDICT)
-        tone_verdict = in_window(fifth, VERDICT, vddd)
+        tone_verdict, quiet_verdict = verdicts(fifth, four, vddd)
         win_ok_tone = at(fifth, "win_ok", VERDICT) / vddd
         win_ok_quiet = at(four, "win_ok", VERDICT) / vddd
 

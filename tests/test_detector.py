@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from mesrx.detector import fit_phases, worst_phase_deg, worst_step
-from mesrx.detector_bench import at
+from mesrx.detector_bench import TONE, VERDICT, at, verdicts
 from mesrx.rawfile import RawFileError
 
 QUARTER_TURNS = np.array([0, 90, 180, 270])
@@ -53,3 +53,17 @@ def test_read_past_the_droop_run():
     assert at(record, "xdut.mux_out", 1.01e-6) == pytest.approx(0.49)
     with pytest.raises(RawFileError):
         at(record, "xdut.mux_out", 1.016e-6)
+
+
+def win_ok_record(rise_after_tone, vddd=1.32):
+    """WIN_OK low until rise_after_tone past the tone's start, then at vddd within 0.2 ns."""
+    time = np.linspace(0, VERDICT + 1e-9, 2001)
+    return {"time": time, "win_ok": vddd * np.clip((time - TONE - rise_after_tone) / 0.2e-9, 0, 1)}
+
+
+def test_verdicts_read_five_ns_after_the_tone():
+    quiet = win_ok_record(1.0)
+    assert VERDICT - TONE == pytest.approx(5e-9)
+    assert verdicts(win_ok_record(4.7e-9), quiet, 1.32) == (True, False)
+    assert verdicts(win_ok_record(5.2e-9), quiet, 1.32) == (False, False)
+    assert verdicts(win_ok_record(4.7e-9), win_ok_record(4.7e-9), 1.32) == (True, True)
