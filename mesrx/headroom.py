@@ -35,6 +35,17 @@ def save_list(nets):
     return " ".join(f"v({net})" for net in nets)
 
 
+def runs(flos, prf_dbm):
+    """Tag and drive placeholders of each run: one for each lo frequency, or a single run with neither lo nor rf."""
+    if flos is None:
+        return [("off", {})]
+    return [(f"{flo / 1e9:g}ghz", {"FLO": f"{flo:g}", "PRF": f"{prf_dbm:g}"}) for flo in flos]
+
+
+def lo(tag):
+    return "with the lo off" if tag == "off" else f"with the lo at {tag}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m mesrx.headroom",
@@ -44,11 +55,14 @@ def main(argv=None):
     parser.add_argument("--top", default="cells/mesrx_channel.spice", help="file of the top subcircuit")
     parser.add_argument("--top-cell", default="mesrx_channel")
     parser.add_argument("--instance", default="xdut")
-    parser.add_argument("--flo", nargs="+", type=float, required=True, help="lo frequencies, one run each, in Hz")
-    parser.add_argument("--prf-dbm", type=float, required=True, help="available rf power at the input, in dBm")
+    parser.add_argument("--flo", nargs="+", type=float,
+                        help="lo frequencies, one run each, in Hz; without this and --prf-dbm, one run of a deck with neither")
+    parser.add_argument("--prf-dbm", type=float, help="available rf power at the input, in dBm")
     parser.add_argument("--window", nargs=3, action="append", metavar=("NAME", "BEGIN", "END"), required=True,
                         help="a named time window, in s; give one for each mode")
     args = parser.parse_args(argv)
+    if (args.flo is None) != (args.prf_dbm is None):
+        parser.error("--flo and --prf-dbm go together")
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -59,14 +73,12 @@ def main(argv=None):
         terminals = hbt_terminals([netlist, top], args.top_cell, args.instance, TOP_NETS)
         nets = sorted({n for _, *three in terminals for n in three if n != "0"})
         spiceinit(folder)
-        for flo in args.flo:
-            tag = f"{flo / 1e9:g}ghz"
+        for tag, drive in runs(args.flo, args.prf_dbm):
             deck = fill(args.deck, {
                 "HEADER": os.environ["SIGNOFF_HEADER"],
                 "NETLIST": netlist,
                 "TOP": top,
-                "FLO": f"{flo:g}",
-                "PRF": f"{args.prf_dbm:g}",
+                **drive,
                 "SAVE": save_list(nets),
                 "RAW": f"headroom_{tag}.raw",
             })
@@ -84,7 +96,7 @@ def main(argv=None):
         low_tag, low_path, _, vcb = min(rows, key=lambda row: row[3])
         print(f"vce_max_{name}_v = {vce:.4f}")
         print(f"vcb_min_{name}_v = {vcb:.4f}")
-        print(f"# {name}: highest vce at {path} with the lo at {tag}, least vcb at {low_path} with the lo at {low_tag}")
+        print(f"# {name}: highest vce at {path} {lo(tag)}, least vcb at {low_path} {lo(low_tag)}")
         worst_vce.append(vce)
         worst_vcb.append(vcb)
     print(f"vce_max_v = {max(worst_vce):.4f}")

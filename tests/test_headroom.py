@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from mesrx.headroom import extremes
+from mesrx.headroom import extremes, main, runs
 
 
 def test_extremes_within_the_window_only():
@@ -24,3 +24,16 @@ def test_empty_window_fails():
     record = {"time": time, "c": time, "b": time, "e": time}
     with pytest.raises(ValueError):
         extremes(record, [("xq", "c", "b", "e")], 2e-9, 3e-9)
+
+
+def test_one_run_without_lo_or_rf():
+    assert runs(None, None) == [("off", {})]
+    assert runs([57e9, 64e9], -10) == [
+        ("57ghz", {"FLO": "5.7e+10", "PRF": "-10"}),
+        ("64ghz", {"FLO": "6.4e+10", "PRF": "-10"}),
+    ]
+
+
+def test_lo_without_rf_power_is_refused():
+    with pytest.raises(SystemExit):
+        main(["--flo", "57e9", "--window", "receive", "0", "1e-9"])
