@@ -204,8 +204,8 @@ HV PMOS comparators too slow
 Held level disturbed when channel 3 connected
    Charge left on the comparator node by the previous channel passed through
    the hold capacitor, and the detector output relaxed with a 13 ns time
-   constant. Channel 3 now tracks on its own string and joins the held node
-   only after hold.
+   constant. Channel 3's leg waits at the clamp level on a switch of its own
+   and joins the held node only after hold.
 
 Level shifter outputs overlapped
    At slow_hot the level-shifted selects overlapped for about 2 ns and turned
@@ -223,10 +223,10 @@ Held level judged too early
    node. That dip was the 3.8 to 10.9 mV once reported as droop. The LO starts
    with each run and its leakage lifts the detector output by about 0.15 V
    with a time constant near 2 ns, so a level held at 3 ns kept rising. The
-   bench now holds at 8 ns, reads both verdicts 8 ns after their event, which
-   is when the sequencer samples WIN_OK after a tone strobe (six tone cycles
-   and two synchroniser cycles), and reads the no-tone verdict again 1 us
-   later in the droop run. The droop keeps its sign. A copy of the channel
+   bench then held at 8 ns and read both verdicts 8 ns after their event, and
+   reads the no-tone verdict again 1 us later in the droop run (the entry
+   Verdicts read 5 ns after the tone gives today's reads). The droop keeps its
+   sign. A copy of the channel
    with the held level tied to the middle of the window gave two wrong
    verdicts and a no-tone margin of -96 mV (detector bench, tt, run once
    outside CI), so the bench catches a held level inside the window.
@@ -240,9 +240,7 @@ Detector step overshoots the window at fast_cold
    first limiter sank the held node itself, and its overshoot took charge off
    the hold capacitor and left the level at 0.15 V, below the window (detector
    cell alone with a 61 GHz source, fast_cold, scratch run). The output node
-   keeps no charge, so a limiter on it may overshoot and recover. At fast_cold
-   the node passes the high edge from 2.0 to 5.2 ns after the tone and reads
-   in the window at 8 ns (detector bench, fast_cold).
+   keeps no charge, so a limiter on it may overshoot and recover.
 
 Hold capacitor loaded the window divider
    With a 0.7 pF hold capacitor, the output's settling current flowed into
@@ -261,9 +259,9 @@ Detector step small at slow_hot
    20 mV at tt. With the extracted core and a 2.0 mA LO tail the step at
    slow_hot was 35.6 mV, and the node ended too close to the edge for the
    comparator to decide within 8 ns (detector bench, slow_hot), so the
-   divider's shift is now 12 mV at tt. Charge from the hold edge adds about
-   13 mV, and the no-tone margin is 25 mV at tt, slow_hot and fast_hot
-   (detector bench).
+   divider's shift went down. Charge from the hold edge then added about
+   13 mV, for a no-tone margin of 25 mV at tt, slow_hot and fast_hot
+   (detector bench, commit 4684005).
 
 Detector rest level under mismatch
    The detector output rests at eight times the detector current less the
@@ -296,6 +294,46 @@ Detector with four instances against eight
    still failed with 33.9 mV (scratch copy). The cell went back to two
    instances against two, and the mismatch finding of the design review
    stays open for the detector.
+
+Verdicts read 5 ns after the tone
+   The specification reads the detector step and the comparator's verdict
+   5 ns after the tone starts, and the bench read both verdicts 8 ns after
+   their event. Read at 5 ns, the nominal part at slow_hot gave a 44.4 mV
+   step with the node 14.6 mV above the low edge and WIN_OK at 0.058 of
+   VDDD, so the tone read as absent (detector bench, slow_hot, commit
+   41f6e5b, which reads at 5 ns). Three causes added up. The hold edge left
+   the held level 25 to 28 mV under the low edge where 12 mV was designed.
+   By 2 ns after HOLD the held node had moved 14 mV down at slow_hot and
+   24 mV at fast_cold, from the clamp's charge, the join, whose gate rose
+   through a 50 kohm pull-up for about 2 ns, and the leg's tracking string,
+   9 to 20 mV under the clamp level, and it kept moving while the tone
+   arrived. The low-edge comparator
+   (40 uA stages, 20 kohm preamplifier loads, 50 kohm on WIN_OK) took
+   6.0 ns after the node crossed the edge to resolve 10 mV. At fast_cold the
+   limiter's 40 uA tail took 2 ns to bring its 80 um sink to threshold, and
+   the node passed the high edge by 77 mV (scratch runs of the bench's decks
+   with the changes below one at a time; the comparator alone with a 2 ns
+   input ramp at slow_hot).
+
+   The join's gate now comes from an inverter on the test supply and the leg
+   waits at the clamp level itself, so the held level settles within 1 ns of
+   HOLD, 13 to 15 mV under the low edge at every corner, with the shift
+   resistor at 0.45 um (12 mV at tt). A dummy switch on the held node driven
+   with the join was tried and over-corrected at 1.98 V, leaving 3 mV of
+   no-tone margin at fast_cold, and was not kept. The comparator's stages run
+   at 120 uA with 6.7 kohm preamplifier loads, and WIN_OK is pulled up through
+   25 kohm: 10 mV now takes 3.7 ns after the edge in the same fixture, and
+   the low edge's offset is 3.1 mV sigma under 20 seeds at tt against 2.5 mV
+   before (comparator alone, DC sweep, scratch runs). The limiter's tail is
+   120 uA and its sink 20 um, so the fast_cold node stays under the high
+   edge. Twice the detector current on a 1:4 mirror, to speed the mirror's
+   Miller-loaded input, lost 8 mV of step at slow_hot and was not kept, and
+   holding at 6 ns to shorten the bench left 7 mV of no-tone margin at
+   fast_cold. Detector bench at every corner on commit d7f4035: no wrong
+   verdict, least step 42.2 mV with the node 26.4 mV over the low edge and
+   WIN_OK at 0.93 of VDDD at slow_hot, no-tone margin 13.9 to 14.8 mV, droop
+   at most 0.14 mV. Under 10 seeds at tt no verdict was wrong and the no-tone
+   margin ran from 13.4 to 15.8 mV (same bench with its samples).
 
 Senses followed the mirror references
    Sense 1 was a VBE copy through an emitter resistor (0.387 V nominal,
@@ -406,8 +444,8 @@ Sense bench read later than the sequencer
 Test supply switch dropped 72 mV
    The 40 um PMOS that switches the test supply dropped 72 mV at slow_cold,
    which left sense 2's NMOS pair in triode (scratch run of the sense bench's
-   nominal case). It is 160 um wide. The detector's tracking string hangs on
-   the same supply, and with this and the other test-block changes the least
+   nominal case). It is 160 um wide. The detector's tracking string then hung
+   on the same supply, and with this and the other test-block changes the least
    step went from 36.8 to 35.9 mV at slow_hot and the largest from 276.7 to
    298.6 mV at fast_cold, the no-tone margin stays 24 to 27 mV and the droop
    at most 0.38 mV (detector bench, every corner).

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, by working concrete
 cases through it at the worst corners (cases 1 to 10). A second review of the
 plan and the specification added cases S1 to S3, and a review of the first
 whole channel, with short runs on its netlists, added cases 11 to 18, and a
-review of the signed-off channel cases 21 to 24. Each row
+review of the signed-off channel cases 19 to 25 and 32, and a review of
+the repaired channel cases R1 to R3. Each row
 gives the failing case, its severity, what was done about it, and the run that
 covers it. A bench named here is a bench of ``signoff/mesrx.toml`` or
 ``signoff/core.toml``, run at the corners of its rows by ``signoff run``.
@@ -169,10 +170,11 @@ Review of the first channel
        inside the window still counted as right; the droop was printed as a
        magnitude.
      - serious
-     - The bench holds at 8 ns and reads both verdicts 8 ns after their
-       event, when the sequencer samples, and the no-tone verdict again 1 us
-       later. The droop keeps its sign. A copy with the held level tied to
-       the middle of the window gave two wrong verdicts at tt.
+     - The bench holds at 8 ns and reads both verdicts 5 ns after the tone
+       starts, the no-tone verdict at that time in a run without the tone,
+       and the no-tone verdict again 1 us later. The droop keeps its sign. A
+       copy with the held level tied to the middle of the window gave two
+       wrong verdicts at tt.
      - detector bench, rows comparator_verdict, comparator_verdict_mismatch
        and hold_droop
    * - 13
@@ -335,3 +337,23 @@ Review of the signed-off channel
        datasheet states -10 dBm as the absolute maximum input.
      - headroom bench at -10 dBm, LO at 57 and 64 GHz, receive and test
        mode, every corner (row hbt_vce_max)
+
+Review of the repaired channel
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Read 5 ns after the tone, the verdict was wrong at slow_hot and
+       fast_cold.
+     - serious
+     - The join turns on as the clamp releases, and the comparator and the
+       limiter run faster.
+     - detector bench at every corner
