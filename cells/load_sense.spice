@@ -5,8 +5,8 @@
 * two separate instances a side take the ratio error of single ones down by 1.4
 * The replica's lower current density raises its current, so its load resistor is
 * scaled down until the drops agree within about 5% over the corners.
-xr_feed vcc feed gnd rsil w=1u l=912u             $ 6.4 kohm, sixteen times q3's reference feed
-xr_shunt feed gnd gnd rsil w=1u l=2384u           $ 16 kohm
+xr_feed vcc feed gnd rsil w=1u l=1200u            $ 8.2 kohm, sixteen times q3's reference feed
+xr_shunt feed gnd gnd rsil w=1u l=6400u           $ 44 kohm
 xr_base feed replica_base gnd rppd w=0.5u l=61.6u    $ equal base drop
 xq_reference1 feed replica_base reference_emitter1 gnd npn13G2 Nx=1
 xq_reference2 feed replica_base reference_emitter2 gnd npn13G2 Nx=1
@@ -17,7 +17,7 @@ xq_replica2 replica_collector replica_base replica_emitter2 gnd npn13G2 Nx=1
 xr_replica_drop replica replica_collector gnd rppd w=1u l=27u    $ 7 kohm, keeps the replica under 1.5 v of vce at 1.98 v when selecting sense 2 kicks the replica node up
 xr_replica_emitter1 replica_emitter1 gnd gnd rsil w=1u l=164.8u
 xr_replica_emitter2 replica_emitter2 gnd gnd rsil w=1u l=164.8u
-xr_replica_load vcc replica gnd rsil w=2u l=934u    $ 3.35 kohm
+xr_replica_load vcc replica gnd rsil w=2u l=998u    $ 3.58 kohm
 xw_feed feed gnd cparasitic c=3f
 xw_replica replica gnd cparasitic c=3f
 xw_replica_collector replica_collector gnd cparasitic c=3f

@@ -30,11 +30,10 @@ xcfn ifn gnd cap_cmim w=26u l=26u
 
 * q3 reference
 * The reference is fed from vcc, not from the bias core: the load drop is about
-* 0.22 v at 1.62 v, which keeps the pair's headroom, and grows with vcc, which
-* gives the high-supply corners room for their higher gain. rsil in both arms
-* keeps the drop on the ratio to r_l.
-xrref vcc nref gnd rsil w=1u l=57u            $ 400 ohm
-xrshunt nref gnd gnd rsil w=1u l=149u         $ 1 kohm, steepens the vcc slope
+* 0.24 v at 1.62 v and grows with vcc, which gives the high-supply corners room for
+* their higher gain. rsil in both arms keeps the drop on the ratio to r_l.
+xrref vcc nref gnd rsil w=1u l=75u            $ 525 ohm, q3 carries the rf current of -25 dbm at fast devices and 1.62 v
+xrshunt nref gnd gnd rsil w=1u l=400u         $ 2.75 kohm, light, so the drop at 1.98 v stays near 0.4 v
 xqra nref nrb era gnd npn13G2 Nx=1            $ half of q3 in two instances, each degenerated as q3
 xqrb nref nrb erb gnd npn13G2 Nx=1
 xrea era gnd gnd rsil w=2u l=20.6u            $ 72 ohm, four times re3

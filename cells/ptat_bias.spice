@@ -63,13 +63,15 @@ xmswitch_feed vbsw feed_gate vcc vcc sg13_hv_pmos w=25u l=0.5u ng=1 m=11 ad=10p 
 xrswitch_collector vbsw switch_collector gnd rppd w=2u l=16u
 xqswitch switch_collector switch_base gnd gnd npn13G2 Nx=2
 xrswitch_top vbsw switch_base gnd rppd w=1u l=38u $ 9.9 kohm
-xrswitch_bottom switch_base gnd gnd rppd w=1u l=110.5u $ 30 ua of vbe/r
+xrswitch_bottom switch_base gnd gnd rppd w=1u l=138u $ 24 ua of vbe/r
 xmswitch_pulla switch_base ptat_sink gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u $ 10 ua ptat each
 xmswitch_pullb switch_base ptat_sink gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u
 * A third pull grows with vcc and lifts vbsw by about 0.1 V from 1.62 to 1.98 V, a
 * share of the load drop's growth. At -10 dBm node x then stays high enough to hold
-* the pair under 1.5 V of vce at 1.98 V.
-xrswitch_supply vcc switch_ref gnd rppd w=1u l=140u $ 36 kohm, 20 ua at 1.62 V
+* the pair under 1.5 V of vce at 1.98 V. The small vbe/r share above and this
+* steeper pull keep vbsw near 1.39 V at 1.62 V, so the pair keeps its headroom under
+* the load drop there.
+xrswitch_supply vcc switch_ref gnd rppd w=1u l=110u $ 28 kohm, 25 ua at 1.62 V
 xmswitch_ref switch_ref switch_ref gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u
 xmswitch_pull switch_base switch_ref gnd gnd sg13_hv_nmos w=8u l=4u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u
 xcswitch vbsw gnd cap_cmim w=36u l=36u

@@ -133,6 +133,29 @@ Too much LO drove Q3 into saturation
    saturated, which compressed the gain by 1.75 dB at -25 dBm. The tail went
    back to 2.5 mA with an rsil tank resistor, and X stays at 0.45 V or more.
 
+Compression at fast devices and 1.62 V
+   Fast devices at 1.62 V and -20 C, a crossing that the five corners leave
+   out, gave an input P1dB of -25.03 dBm (compression bench of
+   signoff/crossed.toml). The pair's collectors sat 23 mV below its bases
+   there with the LO off, but that was not the cause: 27 mV more of that
+   headroom, taken from node X by a longer supply pull on vbsw, gave
+   -25.00 dBm, and 50 mV more with X left alone moved no level's gain by more
+   than 0.05 dB (scratch copies of the bench). Neither 50 mV more VCE for Q1
+   nor 5% more stage-1 current helped. The gain is 24.4 dB there, and at
+   -25 dBm Q3's RF current reaches its bias: the pair's conversion of Q3's
+   current falls 0.55 dB and stage 1's output 0.45 dB. Q3's current sets it;
+   7.5% more gave -24.78 dBm and 15% more -24.65 dBm (scratch copies). Q3's
+   reference is now fed through 525 ohm with a 2.75 kohm shunt, which gives
+   12% more current at 1.62 V and the same at 1.98 V, and vbsw sits about
+   20 mV lower at 1.62 V (a 35.5 kohm bottom resistor and a 28 kohm supply
+   pull), so the pair keeps its headroom under the larger drop. The P1dB is
+   then -24.63 dBm at that crossing, and -22.16 dBm or better at the five
+   corners and the seven other crossings. The load sense's replica takes the
+   new feed and shunt at sixteen times, and its load went from 3.35 to
+   3.58 kohm, because the lighter shunt leaves the replica's low-density
+   reference less extra current; sense 2 then sits within 15 mV of where it
+   was at every corner (sense bench).
+
 Headroom
 --------
 

@@ -357,3 +357,9 @@ Review of the repaired channel
      - The join turns on as the clamp releases, and the comparator and the
        limiter run faster.
      - detector bench at every corner
+   * - R2
+     - Fast devices at 1.62 V and -20 C compressed 1 dB below -25 dBm.
+     - serious
+     - Q3 carries 12% more current at 1.62 V, and vbsw sits 20 mV lower
+       there to keep the pair's headroom.
+     - signoff/crossed.toml, compression bench

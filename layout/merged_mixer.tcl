@@ -9,8 +9,8 @@ set sizes {
     rb     {rppd 0.5 1.9 1}
     rl     {rsil 2 75.4 2}
     cf     {cmim 26 26}
-    rref   {rsil 1 57 2}
-    rshunt {rsil 1 149 4}
+    rref   {rsil 1 75 2}
+    rshunt {rsil 1 400 10}
     re     {rsil 2 20.6 1}
     rrb    {rppd 0.5 7.7 1}
     rb3    {rppd 0.5 3.58 1}
