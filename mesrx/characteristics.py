@@ -9,6 +9,7 @@ ROWS = (
     ("conversion_gain", "Conversion gain at 61 GHz, homodyne", "transistors"),
     ("s11", "S11, 57 to 64 GHz, worst", "transistors"),
     ("input_p1db", "Input P1dB at 61 GHz", "transistors"),
+    ("input_p1db_fast_low_supply", "Input P1dB at 61 GHz, fast devices at 1.62 V and -20 C", "transistors"),
     ("noise_figure", "DSB noise figure, estimate by Friis from .noise", "model"),
     ("model_gain_agreement", "Model gain against transistors", "model"),
     ("supply_power", "Supply power, LO running, tt", "transistors"),
@@ -132,19 +133,24 @@ def readme_table(values, limits):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 4:
-        sys.exit("usage: python3 -m mesrx.characteristics VALUES_CSV RUN_NAME DATASHEET_RST README_MD")
-    values_path, run_name, datasheet, readme = argv
+    if len(argv) < 4:
+        sys.exit("usage: python3 -m mesrx.characteristics VALUES_CSV [VALUES_CSV ...] RUN_NAME DATASHEET_RST README_MD")
+    *values_paths, run_name, datasheet, readme = argv
     try:
-        values = read_values(values_path)
-        limits = {"spec": [spec for config in ("signoff/mesrx.limits.toml", "signoff/mesrx.toml")
+        values = {}
+        for path in values_paths:
+            for row, found in read_values(path).items():
+                if row in values:
+                    raise ValueError(f"row {row} is in more than one values file")
+                values[row] = found
+        limits = {"spec": [spec for config in ("signoff/mesrx.limits.toml", "signoff/mesrx.toml", "signoff/crossed.toml")
                            for spec in tomllib.loads(Path(config).read_text()).get("spec", [])]}
         text = Path(readme).read_text()
     except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"characteristics: {error}")
     Path(datasheet).write_text(
         f".. Written by mesrx/characteristics.py from spec/values.csv of {run_name}.\n\n"
-        f"Min and max are over the five corners of that run and their mismatch draws, typ is tt.\n\n"
+        f"Min and max are over the corners of that run and their mismatch draws, typ is tt.\n\n"
         + table(values))
 
     begin, end = "<!-- results: written by mesrx/characteristics.py -->", "<!-- end of results -->"

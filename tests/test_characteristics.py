@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from mesrx.characteristics import read_values, readme_table, table, worst
+from mesrx.characteristics import main, read_values, readme_table, table, worst
 from mesrx.sweeps import staircase
 
 CASES = Path(__file__).parent / "cases"
@@ -60,3 +60,17 @@ def test_readme_table_names_missing_rows():
     text = readme_table(read_values(CASES / "values.csv"), limits)
     assert "| at least 15 dB | 21.9 | 16.3 | slow_hot |" in text
     assert "not in this run" in text.split("noise figure")[1]
+
+
+def test_second_configuration_adds_its_rows(tmp_path):
+    crossed = tmp_path / "crossed.csv"
+    crossed.write_text("row,where,value,unit,netlist\n"
+                       "input_p1db_fast_low_supply,fast_cold_low_supply,-24.6,dBm,schematic\n")
+    datasheet, readme = tmp_path / "characteristics.rst", tmp_path / "README.md"
+    readme.write_text("<!-- results: written by mesrx/characteristics.py -->\n<!-- end of results -->\n")
+    main([str(CASES / "values.csv"), str(crossed), "a test run", str(datasheet), str(readme)])
+    row = datasheet.read_text().split("fast devices at 1.62 V")[1].split("* -")[0]
+    assert "- -24.6\n" in row
+    assert "| -24.6 | fast_cold_low_supply |" in readme.read_text()
+    with pytest.raises(SystemExit):
+        main([str(crossed), str(crossed), "a test run", str(datasheet), str(readme)])
