@@ -46,8 +46,8 @@ xdut rfin lo_inp lo_inn ifp ifn test_out test_en sel0 sel1 hold win_ok vcc vddd 
 
 .control
 set num_threads=1
-save v(xdut.mux_out) v(test_out) v(win_ok) v(xdut.xdet.output) v(xdut.xwin.low_ref)
+save v(xdut.mux_out) v(test_out) v(win_ok) v(xdut.xdet.output) v(xdut.xwin.low_ref) @q.xdut.xdet.xq_detect1.qnpn13g2[ic] @q.xdut.xdet.xq_detect2.qnpn13g2[ic]
 tran 1p @TSTOP@ 0 1p
-write @RAW@ v(xdut.mux_out) v(test_out) v(win_ok) v(xdut.xdet.output) v(xdut.xwin.low_ref)
+write @RAW@ v(xdut.mux_out) v(test_out) v(win_ok) v(xdut.xdet.output) v(xdut.xwin.low_ref) @q.xdut.xdet.xq_detect1.qnpn13g2[ic] @q.xdut.xdet.xq_detect2.qnpn13g2[ic]
 .endc
 .end

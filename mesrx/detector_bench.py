@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from mesrx.detector import fit_phases, worst_phase_deg, worst_step
+from mesrx.homodyne import segment_means
 from mesrx.rawfile import RawFileError, read_raw, sample
 from mesrx.spice import SimulationError, fill, run, spiceinit
 
@@ -17,7 +18,6 @@ TONE = HOLD + 2e-9
 READ = 5e-9
 VERDICT = TONE + READ
 FOUR_TONE = VERDICT + 0.5e-9
-SEGMENT = 2e-9
 LONGEST_DELAY = 1e-6
 DROOP_END = VERDICT + LONGEST_DELAY
 QUARTERS = (0, 90, 180, 270)
@@ -26,15 +26,29 @@ NODE = "xdut.mux_out"
 LOW_EDGE = "xdut.xwin.low_ref"
 NODES = (OUTPUT, NODE, "test_out", "win_ok", LOW_EDGE)
 
+# The phase is fitted on the detector instances' own collector current, ahead of the
+# mirror's 2 ns pole and the limiter, so a phase segment needs only the tanks to settle.
+DETECTOR = ("i(@q.xdut.xdet.xq_detect1.qnpn13g2[ic])", "i(@q.xdut.xdet.xq_detect2.qnpn13g2[ic])")
+LO_PERIOD = 1 / 61e9
+SEGMENT = 0.6e-9
+AVERAGE = 10
+
 
 def at(record, name, t):
     return sample(record, name, t)
 
 
-def steps(record, name, count, tone=TONE, settle=READ):
-    """Change of a node from just before the tone to settle after each phase change."""
-    before = at(record, name, tone - 50e-12)
-    return [at(record, name, tone + k * SEGMENT + settle) - before for k in range(count)]
+def step(record, name, tone=TONE, settle=READ):
+    """Change of a node from just before the tone to settle after it starts."""
+    return at(record, name, tone + settle) - at(record, name, tone - 50e-12)
+
+
+def current_steps(record, count, tone=FOUR_TONE):
+    """Rise of the detector current, averaged over the last lo periods of each phase, from before the tone."""
+    current = sum(record[name] for name in DETECTOR)
+    starts = [tone - AVERAGE * LO_PERIOD] + [tone + k * SEGMENT for k in range(count)]
+    before, *phases = segment_means(record["time"], current, starts, LO_PERIOD, AVERAGE)
+    return [mean - before for mean in phases]
 
 
 def in_window(record, t, vddd):
@@ -62,15 +76,13 @@ def main():
     try:
         spiceinit(folder)
 
-        # Four quarter-turn phases after the no-tone read. The phase is fitted on the detector
-        # output, ahead of the limiter, because a limited step on the comparator node says
-        # nothing of phase.
+        # four quarter-turn phases after the no-tone read
         deck = fill(template, common | {f"PHASE{k}": p for k, p in enumerate(QUARTERS)}
                     | {"TTONE": f"{FOUR_TONE * 1e9:.3f}n",
-                       "TSTOP": f"{(FOUR_TONE + 4 * SEGMENT) * 1e9 + 0.1:.3f}n", "RAW": "four.raw"})
+                       "TSTOP": f"{(FOUR_TONE + 4 * SEGMENT) * 1e9:.3f}n", "RAW": "four.raw"})
         run(deck, folder, "four")
-        four = read_raw(folder / "four.raw", NODES)
-        fit = fit_phases(steps(four, OUTPUT, 4, FOUR_TONE, SEGMENT), QUARTERS)
+        four = read_raw(folder / "four.raw", NODES + DETECTOR)
+        fit = fit_phases(current_steps(four, 4), QUARTERS)
         rest = at(four, OUTPUT, FOUR_TONE - 50e-12)
         worst = worst_phase_deg(fit)
         quiet_margin = at(four, LOW_EDGE, VERDICT) - at(four, NODE, VERDICT)
@@ -81,8 +93,8 @@ def main():
                        "RAW": "fifth.raw"})
         run(deck, folder, "fifth")
         fifth = read_raw(folder / "fifth.raw", NODES)
-        step = steps(fifth, NODE, 1)[0]
-        step_test_out = steps(fifth, "test_out", 1)[0]
+        node_step = step(fifth, NODE)
+        test_out_step = step(fifth, "test_out")
         tone_margin = at(fifth, NODE, VERDICT) - at(fifth, LOW_EDGE, VERDICT)
         tone_verdict, quiet_verdict = verdicts(fifth, four, vddd)
         win_ok_tone = at(fifth, "win_ok", VERDICT) / vddd
@@ -99,12 +111,12 @@ def main():
         sys.exit(f"detector: {error}")
 
     print(f"output_rest_v = {rest:.4f}")
-    print(f"output_step_fit_a_mv = {fit.a * 1e3:.3f}")
-    print(f"output_step_fit_b_mv = {fit.b * 1e3:.3f}")
-    print(f"output_step_min_mv = {worst_step(fit) * 1e3:.3f}")
+    print(f"current_step_fit_a_ua = {fit.a * 1e6:.3f}")
+    print(f"current_step_fit_b_ua = {fit.b * 1e6:.3f}")
+    print(f"current_step_min_ua = {worst_step(fit) * 1e6:.3f}")
     print(f"worst_phase_deg = {worst:.1f}")
-    print(f"step_min_mv = {step * 1e3:.3f}")
-    print(f"step_min_test_out_mv = {step_test_out * 1e3:.3f}")
+    print(f"step_min_mv = {node_step * 1e3:.3f}")
+    print(f"step_min_test_out_mv = {test_out_step * 1e3:.3f}")
     print(f"no_tone_margin_mv = {quiet_margin * 1e3:.3f}")
     print(f"tone_margin_mv = {tone_margin * 1e3:.3f}")
     print(f"win_ok_tone_of_vddd = {win_ok_tone:.3f}")

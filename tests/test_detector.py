@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from mesrx.detector import fit_phases, worst_phase_deg, worst_step
-from mesrx.detector_bench import TONE, VERDICT, at, verdicts
+from mesrx.detector_bench import DETECTOR, FOUR_TONE, SEGMENT, TONE, VERDICT, at, current_steps, verdicts
 from mesrx.rawfile import RawFileError
 
 QUARTER_TURNS = np.array([0, 90, 180, 270])
@@ -67,3 +67,15 @@ def test_verdicts_read_five_ns_after_the_tone():
     assert verdicts(win_ok_record(4.7e-9), quiet, 1.32) == (True, False)
     assert verdicts(win_ok_record(5.2e-9), quiet, 1.32) == (False, False)
     assert verdicts(win_ok_record(4.7e-9), win_ok_record(4.7e-9), 1.32) == (True, True)
+
+
+def test_current_steps_average_out_the_ripple():
+    time = np.arange(0, FOUR_TONE + 4 * SEGMENT, 1e-12)
+    rises = [3e-6, 5e-6, 1e-6, -1e-6]
+    level = np.where(time < FOUR_TONE, 0.0, 1.0) * np.choose(
+        np.clip(((time - FOUR_TONE) // SEGMENT).astype(int), 0, 3), rises)
+    ripple = 20e-6 * np.cos(2 * np.pi * 122e9 * time)
+    record = {"time": time, DETECTOR[0]: 50e-6 + level / 2 + ripple, DETECTOR[1]: 50e-6 + level / 2}
+    assert current_steps(record, 4) == pytest.approx(rises, abs=0.1e-6)
+    with pytest.raises(ValueError):
+        current_steps(record, 5)
