@@ -6,7 +6,7 @@ LAYOUT := build/layout/merged_mixer.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DEPS := build/python.stamp
 
-.PHONY: typ test pytest signoff cosim layout corners deps core model selftest sweeps mismatch clean
+.PHONY: typ test pytest signoff cosim layout corners deps core model selftest sweeps mismatch crossings ramp clean
 
 # the table reads the values and netlists that this run wrote into its emptied out folder
 TYP := build/typ
@@ -84,6 +84,15 @@ sweeps: $(DEPS) $(COSIM) $(LAYOUT)
 MISMATCH_CORNERS := slow_hot,fast_cold,slow_cold
 mismatch: $(DEPS) $(COSIM) $(LAYOUT)
 	-signoff sim benches/mismatch.toml detector --corner $(MISMATCH_CORNERS) -j $(JOBS) --out build/mismatch
+
+# crossings of supply and temperature that the five corners leave out, and the supply
+# ramp at the five corners; recorded runs outside ci that keep their failed records
+CROSSINGS := typical_low_cold,typical_low_hot,typical_high_cold,typical_high_hot,slow_high_cold,slow_high_hot,fast_low_cold,fast_low_hot
+crossings: $(DEPS) $(COSIM) $(LAYOUT)
+	-signoff sim benches/crossings.toml compression --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+
+ramp: $(DEPS) $(COSIM) $(LAYOUT)
+	-signoff sim benches/ramp.toml ramp -j $(JOBS) --out build/ramp
 
 clean:
 	rm -rf build
