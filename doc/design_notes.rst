@@ -356,7 +356,25 @@ Verdicts read 5 ns after the tone
    verdict, least step 42.2 mV with the node 26.4 mV over the low edge and
    WIN_OK at 0.93 of VDDD at slow_hot, no-tone margin 13.9 to 14.8 mV, droop
    at most 0.14 mV. Under 10 seeds at tt no verdict was wrong and the no-tone
-   margin ran from 13.4 to 15.8 mV (same bench with its samples).
+   margin ran from 13.4 to 15.8 mV (same bench with its samples). With the
+   phase fitted on the detector current (next entry) and Q3's larger current
+   at 1.62 V (commit 1d12410), the least step is 44.6 mV at slow_hot, with the
+   node 28.9 mV over the low edge and WIN_OK at 0.95 of VDDD, and the no-tone
+   margin 14.3 to 14.8 mV (detector bench at every corner).
+
+Phase fit read the output's settling
+   The bench fitted the tone's phase on the detector output at the end of
+   each 2 ns phase segment, and that node's time constant is near 2 ns, so
+   each reading still carried the segments before it. At slow_hot the four
+   readings rose 44, 67, 75 and 84 mV with the phase, which the fit took for
+   a leakage of a quarter of the step, while the detector instances' own
+   collector current rose 4.95, 5.31, 5.04 and 5.69 uA, settled within
+   0.2 ns of each phase change (detector bench at slow_hot on the circuits
+   of commit 5e1f428, before and after the change below). The phase is now
+   fitted on that current,
+   averaged over the last 10 LO periods of 0.6 ns segments, and the leakage
+   it finds is 3% to 4% of the step at every corner. The four-phase run is
+   6 ns shorter.
 
 Senses followed the mirror references
    Sense 1 was a VBE copy through an emitter resistor (0.387 V nominal,
@@ -578,7 +596,7 @@ Crossed corners
 Each block's shortest bench was run once outside CI at crossings of the
 specification's ranges that the locked corners leave out, through a scratch
 configuration that adds these corners to ``signoff/mesrx.toml``. Nothing
-failed, so no crossing became a row. The runs were made on the circuit as it
+failed in those runs. The runs were made on the circuit as it
 stood during this work: the RF benches before the LO tail went from 2.1 to
 2.0 mA, the sense and detector benches before the detector's shift went from
 20 to 12 mV. Those two changes were not rerun at the crossings.
@@ -615,6 +633,18 @@ stood during this work: the RF benches before the LO tail went from 2.1 to
        1.98 V, -20 C)
      - compression, headroom, sense
      - input P1dB -21.96 dBm, VCE 1.436 V
+
+The compression bench was later run at fast devices, 1.62 V and -20 C, a
+crossing that the table above leaves out, and failed (entry Compression at
+fast devices and 1.62 V). That crossing is now the one row of
+``signoff/crossed.toml``, which CI runs. ``make crossings`` runs the
+compression bench at all eight crossings of the supply and temperature
+ranges with typical, slow and fast devices that the five corners leave out
+(``benches/crossings.toml``, device corners of slow_cold or fast_cold when
+cold and of slow_hot or fast_hot when hot). On the circuits of commit
+5e1f428 it gave an input P1dB of -24.63 dBm at fast devices, 1.62 V and
+-20 C, and -21.20 dBm or better at the other seven (-19 dBm, the top of the
+sweep, where the gain never fell by 1 dB).
 
 Noise
 -----
