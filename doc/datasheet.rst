@@ -57,6 +57,11 @@ Operating conditions
 --------------------
 
 Every figure below holds at the five corners of the sign-off configuration.
+The HBT rating below holds while VCC and VDDD rise together from 0 V in 2 us
+or longer (highest VCE 1.443 V, at slow_hot). A faster ramp puts up to the
+full VCC across the switching pair, whose collectors follow VCC before its
+bases are biased: a 1 us ramp takes it to 1.81 V at fast_hot (``make ramp``
+and a 1 us run of the same bench, circuits of commit 5e1f428).
 
 .. list-table::
    :header-rows: 1
@@ -103,22 +108,27 @@ Absolute maximum ratings
      - Condition
    * - Available RF power at RFIN
      - -10 dBm
-     - any of the five corners, LO from 57 to 64 GHz, receive or test mode
+     - any of the five corners, LO running from 57 to 64 GHz, receive or test
+       mode
    * - HBT collector-emitter voltage
      - 1.5 V
      - held by design up to the RF rating above
 
 Up to -10 dBm at RFIN no HBT of the channel exceeds 1.5 V between collector
-and emitter. The headroom testbench drives -10 dBm at 61 GHz with its phase
-stepped in quarter turns, with the LO at each band edge, through receive mode
-and then each test-mode channel, and reads the terminal voltages of all 52
-HBTs. A single-chip radar's own transmit leakage can reach this level.
+and emitter while the LO runs. The headroom testbench drives -10 dBm with its
+phase stepped in quarter turns, with the LO at each band edge, through receive
+mode and then each test-mode channel, and reads the terminal voltages of all
+54 HBTs. An LO switched on while -10 dBm is already present takes the LO
+buffer over 1.5 V at fast_hot as its amplitude rises. A single-chip radar's
+own transmit leakage can reach this level.
 
 Electrical characteristics
 --------------------------
 
-Conversion gain is measured homodyne: RF and LO at 61 GHz, the RF phase stepped
-in quarter turns, and the IF DC swing read over the last 10 of 200 LO cycles of
+Conversion gain is a voltage gain: the differential IF amplitude over the
+available RF amplitude at RFIN, the peak voltage of the available power across
+50 ohm. It is measured homodyne: RF and LO at 61 GHz, the RF phase stepped in
+quarter turns, and the IF DC swing read over the last 10 of 200 LO cycles of
 each phase. Transistor figures come from ngspice with the merged core as
 extracted from its layout and the other blocks as schematics with estimated
 wire loads. The noise figure is the model's estimate, because ngspice has no
