@@ -315,8 +315,7 @@ Detector with four instances against eight
    bench, slow_hot, commit f1021ce, stopped after 3 of 11 runs). A 1:20
    mirror with a 0.75 mA sink gave no more step (34.5 mV nominal) and seed 1
    still failed with 33.9 mV (scratch copy). The cell went back to two
-   instances against two, and the mismatch finding of the design review
-   stays open for the detector.
+   instances against two.
 
 Verdicts read 5 ns after the tone
    The specification reads the detector step and the comparator's verdict
@@ -360,7 +359,10 @@ Verdicts read 5 ns after the tone
    phase fitted on the detector current (next entry) and Q3's larger current
    at 1.62 V (commit 1d12410), the least step is 44.6 mV at slow_hot, with the
    node 28.9 mV over the low edge and WIN_OK at 0.95 of VDDD, and the no-tone
-   margin 14.3 to 14.8 mV (detector bench at every corner).
+   margin 14.3 to 14.8 mV (detector bench at every corner). Under 10 seeds at
+   slow_hot, fast_cold and slow_cold no verdict is wrong; the closest, seed
+   4 at slow_hot, reads WIN_OK at 0.513 of VDDD with its node 18.5 mV over
+   the low edge (``make mismatch`` on commit 1d12410, ``doc/mismatch.rst``).
 
 Phase fit read the output's settling
    The bench fitted the tone's phase on the detector output at the end of

@@ -304,9 +304,8 @@ Review of the signed-off channel
        from 40.4 to 34.9 mV and a seed still read the tone as absent.
      - sense_verdicts_mismatch at slow_hot, slow_cold and fast_cold; the
        detector's verdicts under 10 seeds at those corners (``make
-       mismatch``, outside CI) still fail on seed 4 at slow_hot and
-       fast_cold, so this part stays open; seeds 8 to 10 at fast_cold and 3
-       to 10 at slow_cold have not run
+       mismatch``, outside CI), none wrong since the comparator and the
+       limiter were made faster (case R1)
    * - 24
      - The droop run stopped at 1.010 us and the detector bench read at
        1.016 us; ``np.interp`` returned the last sample.
@@ -363,3 +362,10 @@ Review of the repaired channel
      - Q3 carries 12% more current at 1.62 V, and vbsw sits 20 mV lower
        there to keep the pair's headroom.
      - signoff/crossed.toml, compression bench
+   * - R3
+     - The datasheet showed an older commit's figures, left conversion gain's
+       kind, the supply ramp and the LO condition of the -10 dBm rating
+       unstated.
+     - moderate
+     - Tables written from the final CI run, and the three conditions stated.
+     - ``make ramp``; the CI run named in the tables

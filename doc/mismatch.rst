@@ -7,57 +7,57 @@ healthy part's rest level and step move with its seed. The comparator
 verdicts under 10 fixed seeds are locked at tt only. ``make mismatch`` runs
 the detector bench under 10 seeds at slow_hot, fast_cold and slow_cold
 through ``benches/mismatch.toml``, whose one row allows no wrong verdict.
-Thirty-three runs of 380 to 530 s each (file times, one thread a run) take
-about 250 CPU minutes, far past what CI has, so the row lives outside
+Thirty-three runs took 250 CPU minutes with eight at a time (``time`` of
+``make mismatch``), far past what CI has, so the row lives outside
 ``signoff/``.
 
 Results
 -------
 
-Commit 4684005, with the detector as signed off, one command a corner::
-
-   signoff sim benches/mismatch.toml detector --corner CORNER -j 3 --out build/mismatch/CORNER
-
-fast_cold ran with ``-j 2`` and was stopped after seed 7, and slow_cold ran
-with ``--samples 2``, for lack of time. Each row covers the nominal part and
-the seeds that ran. The no-tone margin is the low edge less the held level
-on the comparator node, and the rest level is the detector output before
-the tone.
+Commit 1d12410, every corner with all ten seeds, ``make mismatch`` (one
+command, eight runs at a time). Each row covers the nominal part and its ten
+seeds. The verdicts are read 5 ns after the tone starts. The tone margin is
+the comparator node less the low edge at that read, the no-tone margin the
+low edge less the held level at the same time in the run without the tone,
+and the rest level is the detector output before the tone. The seeds draw
+other values than in earlier records of this page, because the netlist's
+devices changed.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Seeds run
      - Wrong verdicts
      - Least step, mV
+     - Least tone margin, mV
+     - Least WIN_OK with the tone, of VDDD
      - Least no-tone margin, mV
      - Rest level, V
    * - slow_hot
-     - 1 to 10
-     - 1 (seed 4)
-     - 24.8
-     - 23.7
-     - 0.469 to 0.998
-   * - fast_cold
-     - 1 to 7
-     - 1 (seed 4)
-     - 257.2
-     - 25.3
-     - 0.602 to 1.166
-   * - slow_cold
-     - 1 and 2
      - 0
-     - 125.0
-     - 23.0
-     - 0.723 to 0.922
+     - 31.8
+     - 16.1
+     - 0.513 (seed 4)
+     - 14.4
+     - 0.574 to 1.126
+   * - fast_cold
+     - 0
+     - 108.9
+     - 93.9
+     - 0.999
+     - 11.6
+     - 0.739 to 1.355
+   * - slow_cold
+     - 0
+     - 105.8
+     - 88.1
+     - 0.995
+     - 13.7
+     - 0.615 to 1.141
 
-At slow_hot, seed 4 rests at 0.47 V against 0.85 V for the nominal part,
-and its 24.8 mV step leaves the node below the low edge at the read, so the
-tone reads as absent. Every other seed gave 35.4 mV or more and read right.
-At fast_cold the same seed rests at 0.60 V, its step passes the
-high edge, and the limiter brings the node back inside only after about
-7 ns, so WIN_OK is still rising at the read (0.51 V against a 0.54 V
-threshold). The row is therefore not met at either corner, and the
-detector's part of the mismatch finding in the design review stays open.
-Seeds 8 to 10 at fast_cold and 3 to 10 at slow_cold did not run.
+Every verdict is right, so the row is met. The closest case is seed 4 at
+slow_hot: its node stands 18.5 mV over the low edge at the read, and WIN_OK
+has just crossed half of VDDD (0.513 of it), while seeds with smaller
+margins (16.1 mV, seed 9) read 0.698. The detector's rest level still spans
+about 0.55 V at each corner, because it rests on the ratio of two detector
+instances to two references.

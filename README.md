@@ -47,7 +47,7 @@ The table above comes from the run of 5fd5bae, before the repairs of the latest 
 
 ## Sign-off
 
-The project needs the `signoff` command, installed on the design machines; `signoff help` describes it. `make test` runs the pytest suite and then `signoff run` on every configuration in `signoff/`: `mesrx.toml` (kind models, every row of the specification on the whole channel, the model, the sequencer's Icarus benches and its flow) and `core.toml` (kind analog, the drawn merged core: DRC, LVS, extraction and its own gain row). The two run side by side and print their reports in turn. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which also lists every row, cell and planted fault of the specification that is not built yet.
+The project needs the `signoff` command, installed on the design machines; `signoff help` describes it. `make test` runs the pytest suite and then `signoff run` on every configuration in `signoff/`: `mesrx.toml` (kind models, every row of the specification on the whole channel, the model, the sequencer's Icarus benches and its flow), `core.toml` (kind analog, the drawn merged core: DRC, LVS, extraction and its own gain row) and `crossed.toml` (the compression bench with fast devices at 1.62 V and -20 C, a crossing of the supply and temperature ranges that the five corners leave out). They run side by side and print their reports in turn. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which also lists every row, cell and planted fault of the specification that is not built yet.
 
 ## Use
 
@@ -63,6 +63,8 @@ On a fresh machine, `make typ` and `make test` do all the set-up themselves.
 | `make selftest` | the sequencer's self-checking Icarus bench and reset test, then the OpenROAD flow |
 | `make sweeps` | gain and S11 across the band, compression curves, IF response, noise contributions and one self-test sequence at tt, slow_hot and fast_cold; writes `doc/sweeps.rst` and the datasheet's plots, failures included; then one self-test sequence with the LO running at tt, whose verdict it prints |
 | `make mismatch` | the detector bench under 10 mismatch seeds at slow_hot, fast_cold and slow_cold (`benches/mismatch.toml`), about 250 CPU minutes, failures kept; results in `doc/mismatch.rst` |
+| `make crossings` | the compression bench at the eight crossings of supply and temperature with typical, slow and fast devices that the five corners leave out (`benches/crossings.toml`), failures kept |
+| `make ramp` | peak VCE of every HBT while VCC and VDDD rise together from 0 V in 2 us, at the five corners (`benches/ramp.toml`) |
 | `make cosim` | builds the sequencer for ngspice's d_cosim (Icarus) |
 | `make layout` | the merged core's GDS only, into `build/layout/` |
 
