@@ -359,7 +359,11 @@ Verdicts read 5 ns after the tone
    phase fitted on the detector current (next entry) and Q3's larger current
    at 1.62 V (commit 1d12410), the least step is 44.6 mV at slow_hot, with the
    node 28.9 mV over the low edge and WIN_OK at 0.95 of VDDD, and the no-tone
-   margin 14.3 to 14.8 mV (detector bench at every corner). Under 10 seeds at
+   margin 14.3 to 14.8 mV (detector bench at every corner). Its tone and quiet
+   runs at slow_hot with a 0.5 ps ceiling gave a 46.5 mV step, the node
+   31.1 mV over the low edge and a no-tone margin of 14.3 mV, so the 1 ps
+   ceiling reads the tone about 2 mV low (copies of the CI run's decks of
+   commit ada2ba3). Under 10 seeds at
    slow_hot, fast_cold and slow_cold no verdict is wrong; the closest, seed
    4 at slow_hot, reads WIN_OK at 0.513 of VDDD with its node 18.5 mV over
    the low edge (``make mismatch`` on commit 1d12410, ``doc/mismatch.rst``).
@@ -1187,6 +1191,81 @@ Run of CI after the review's repairs
    sequence explains only in part), detector 96, headroom 49 (520 s at tt
    with gear integration), offset 20, compression 19, homodyne 13, bias 6,
    sense_lo 5, sense_mismatch 4, flow 2.5, the rest under 2 each.
+
+Run of CI for the detector and compression repairs
+   One ``.ci/run`` in a clean clone of commit ada2ba3, with an empty HOME and
+   the three configurations side by side, took 2603 s of wall time on 8
+   cores, and ``time`` of the whole run gave 308 minutes of user and 2.3 of
+   system CPU. ``core.toml``, ``crossed.toml`` and ``mesrx.toml`` all ended
+   SIGNOFF PASS, the last with 34 of 34 rows and 5 of 5 planted faults. The
+   run misses the 25-minute aim on 8 cores by 18 minutes, and a 2-core
+   machine would need about 155 minutes, past CI's 120.
+
+   The table gives each bench's CPU from ``time`` of ``signoff sim`` at tt
+   (one corner, no seeds) while three to five other runs shared the machine,
+   and the runs that CI makes of it. CPU grows by about a fifth when every
+   core is busy, as it is in CI: the 33 detector runs of ``make mismatch``,
+   eight at a time, took 455 s each.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - CPU at tt, s
+        - Runs in CI
+      * - detector
+        - 386
+        - 15 (5 corners, 10 seeds at tt)
+      * - headroom
+        - 626
+        - 5
+      * - selftest
+        - 288 (1440 for the five corners)
+        - 5
+      * - model
+        - about 230 (21 minutes for the five corners with the short benches)
+        - 6 (5 corners, the planted fault at tt)
+      * - compression
+        - 273
+        - 6 (5 corners, and 333 s at the crossing of ``crossed.toml``)
+      * - homodyne
+        - 166 (832 for the five corners)
+        - 5
+      * - offset
+        - 44
+        - 30 seeds at tt
+      * - sense_lo
+        - 288
+        - 1
+      * - sense_mismatch
+        - 9 a seed (270 for 30)
+        - 30
+      * - sense
+        - 24 (120 for the five corners)
+        - 5, and 10 under two planted faults
+      * - bias
+        - 6
+        - 95 (5 corners, 30 seeds at three corners)
+      * - flow
+        - 217
+        - 1
+      * - startup, stability, ifac, sparam, power, selftest_rtl
+        - under 20 each
+        - 22
+
+   The rows locked by the specification alone (the detector at five corners
+   and ten seeds, headroom, self-test, model, compression, homodyne and the
+   offset's 30 seeds) take about 260 of the 310 CPU minutes. Three changes
+   made here cut the run: the detector's phase fit on the collector current
+   (6 ns less of each four-phase run), the planted stage-1 load fault aimed
+   at a noise row of tt alone (one model bench rather than five), and the
+   no-tone verdict read in the quiet start of the four-phase run rather than
+   before a late tone. A 2 ps step ceiling before the tone in the detector's
+   tone run halved its points but moved the step at tt from 119.9 to
+   140.3 mV (scratch copy of the run), so the ceiling stays at 1 ps.
+   Trapezoidal integration in place of gear took 24% less CPU over the first
+   3 ns of the headroom run at tt, but the bench keeps gear, which the -10 dBm
+   runs needed to converge.
 
 Operating point of one mismatch draw
    In the CI run above, seed 28 of the bias bench at slow_cold found no

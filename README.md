@@ -7,43 +7,48 @@ The datasheet, `doc/datasheet.rst`, gives the block diagram, the pins, the elect
 ## Results
 
 <!-- results: written by mesrx/characteristics.py -->
-Figures from spec/values.csv of the .ci/run of commit 5fd5bae in a clean clone (1664 s on 8 cores). Transistor rows simulate the merged core as extracted from its layout and the other blocks as schematics; model rows are the Python model's, and its noise figure is an estimate.
+Figures from spec/values.csv of the .ci/run of commit ada2ba3 in a clean clone (2603 s on 8 cores). Transistor rows simulate the merged core as extracted from its layout and the other blocks as schematics; model rows are the Python model's, and its noise figure is an estimate.
 
 | row | limit | tt | worst | where | source |
 |---|---|---|---|---|---|
-| Conversion gain at 61 GHz, homodyne | at least 15 dB | 22.1 | 16.65 | slow_hot | transistors |
-| S11, 57 to 64 GHz, worst | at most -7 dB | -19.24 | -11.68 | fast_cold | transistors |
-| Input P1dB at 61 GHz | at least -25 dBm | -19.94 | -22.15 | fast_cold | transistors |
-| DSB noise figure, estimate by Friis from .noise | at most 11 dB | 6.132 | 8.971 | slow_hot | model |
-| Model gain against transistors | at most 1.5 dB | 0.132 | 0.208 | slow_hot | model |
-| Supply power, LO running, tt | at most 55 mW | 36.16 | 36.16 | tt | transistors |
-| IF response at 50 MHz against DC | at most 1 dB | 0.2876 | 0.4535 | fast_hot | transistors |
-| Rollett K of stage 1, 1 to 120 GHz, least | at least 1 | 107.8 | 107.8 | tt | transistors |
-| Highest HBT VCE, -19 dBm, LO at 57 and 64 GHz, both modes | at most 1.5 V | 1.332 | 1.439 | fast_cold | transistors |
-| Bias start-up time | at most 2 us | 0.3977 | 0.5013 | slow_hot | transistors, ptat_bias alone |
-| Detector step, -30 dBm, worst phase | at least 20 mV | 159.2 | 36.78 | slow_hot | transistors |
+| Conversion gain at 61 GHz, homodyne | at least 15 dB | 22.41 | 17.24 | slow_hot | transistors |
+| S11, 57 to 64 GHz, worst | at most -7 dB | -15 | -10.79 | fast_cold | transistors |
+| Input P1dB at 61 GHz | at least -25 dBm | -19.96 | -22.18 | fast_cold | transistors |
+| Input P1dB at 61 GHz, fast devices at 1.62 V and -20 C | at least -25 dBm |  | -24.63 | fast_cold_low_supply | transistors |
+| DSB noise figure, estimate by Friis from .noise | at most 11 dB | 5.939 | 8.709 | slow_hot | model |
+| Model gain against transistors | at most 1.5 dB | 0.043 | 0.069 | fast_cold | model |
+| Supply power, LO running, tt | at most 55 mW | 32.72 | 32.72 | tt | transistors |
+| IF response at 50 MHz against DC | at most 1 dB | 0.308 | 0.4532 | fast_cold | transistors |
+| Rollett K of stage 1, 1 to 120 GHz, least | at least 1 | 108 | 108 | tt | transistors |
+| Highest HBT VCE, -10 dBm, LO at 57 and 64 GHz, both modes | at most 1.5 V | 1.349 | 1.464 | fast_hot | transistors |
+| Bias start-up time | at most 2 us | 0.2452 | 0.3978 | slow_hot | transistors, ptat_bias alone |
+| Detector step, -30 dBm, worst phase | at least 20 mV | 119.9 | 44.58 | slow_hot | transistors |
 | Comparator verdicts wrong | at most 0 | 0 | 0 | tt | transistors |
 | Comparator verdicts wrong, 10 seeds at tt | at most 0 | 0 | 0 | tt | transistors |
 | Self-test verdicts wrong, with the sequencer | at most 0 | 0 | 0 | tt | transistors and RTL |
-| Held detector level droop over 1 us | at most 3 mV | 0.325 | 0.4 | slow_cold | transistors |
-| Senses wrong, each bias nominal, doubled and halved | at most 0 | 0 | 0 | tt | transistors |
-| Node X, LO off, 30 seeds | at least 0.45 V | 0.4995 | 0.476 | tt | transistors |
-| Pair collector-base margin, LO off, 30 seeds | at least -50 mV | 118.8 | -22.92 | slow_hot | transistors |
-| Load drop sigma over mean, 30 seeds | at most 0.05 |  | 0.03361 | slow_cold, sigma/mean of 30 samples | transistors |
-| Pair base level sigma, 30 seeds | at most 0.025 V |  | 0.01869 | slow_hot, sigma of 30 samples | transistors |
-| Cascode level sigma, 30 seeds | at most 0.025 V |  | 0.01733 | tt, sigma of 30 samples | transistors |
-| IF DC offset, mean and 3 sigma of 30 seeds, tt (stretch) | at least -10 and at most 10 mV |  | -29.81 | tt, 3sigma of 30 samples | transistors |
-| DSB noise figure, stretch limit | at most 9 dB | 6.132 | 8.971 | slow_hot | model |
+| Senses wrong with the LO running, tt | at most 0 | 0 | 0 | tt | transistors |
+| Held detector level droop over 1 us | at most 3 mV | 0.017 | 0.14 | slow_cold | transistors |
+| Senses wrong, each bias nominal, doubled and halved, LO tail dead | at most 0 | 0 | 0 | tt | transistors |
+| Senses wrong, sense 2 nominal, doubled and halved, 10 seeds | at most 0 |  | 0 | slow_hot | transistors |
+| Node X, LO off, 30 seeds | at least 0.45 V | 0.5483 | 0.4679 | slow_hot | transistors |
+| Pair collector-base margin, LO off, 30 seeds | at least -50 mV | 57.3 | -36.15 | slow_cold | transistors |
+| Load drop sigma over mean, 30 seeds | at most 0.05 |  | 0.03887 | slow_cold, sigma/mean of 30 samples | transistors |
+| Pair base level sigma, 30 seeds | at most 0.025 V |  | 0.01413 | slow_hot, sigma of 30 samples | transistors |
+| Cascode level sigma, 30 seeds | at most 0.025 V |  | 0.006838 | slow_hot, sigma of 30 samples | transistors |
+| Q1 current against its law | at least -8 and at most 8 % | 0.02312 | 5.169 | fast_hot | transistors |
+| Q1 current against its law, sigma of 30 seeds | at most 10 % |  | 8.228 | slow_hot, sigma of 30 samples | transistors |
+| IF DC offset, mean and 3 sigma of 30 seeds, tt (stretch) | at least -10 and at most 10 mV |  | 26.15 | tt, 3sigma of 30 samples | transistors |
+| DSB noise figure, stretch limit | at most 9 dB | 5.939 | 8.709 | slow_hot | model |
 | Sequencer testbench checks failed | at most 0 | 0 | 0 | tt | RTL, Icarus |
 | Sequencer outputs unknown after reset | at most 0 | 0 | 0 | tt | RTL, Icarus |
-| Sequencer setup slack, slow, 5% derate | at least 0 ns | 0.0236 | 0.0236 | tt | routed, OpenSTA |
-| Sequencer hold slack, slow, 5% derate | at least 0 ns | 0.0918 | 0.0918 | tt | routed, OpenSTA |
-| Sequencer setup slack, fast, 5% derate | at least 0 ns | 0.5019 | 0.5019 | tt | routed, OpenSTA |
-| Sequencer hold slack, fast, 5% derate | at least 0 ns | 0.0548 | 0.0548 | tt | routed, OpenSTA |
+| Sequencer setup slack, slow, 5% derate | at least 0 ns | 0.0331 | 0.0331 | tt | routed, OpenSTA |
+| Sequencer hold slack, slow, 5% derate | at least 0 ns | 0.0971 | 0.0971 | tt | routed, OpenSTA |
+| Sequencer setup slack, fast, 5% derate | at least 0 ns | 0.5071 | 0.5071 | tt | routed, OpenSTA |
+| Sequencer hold slack, fast, 5% derate | at least 0 ns | 0.0583 | 0.0583 | tt | routed, OpenSTA |
 | Sequencer routing violations | at most 0 | 0 | 0 | tt | routed |
 <!-- end of results -->
 
-The table above comes from the run of 5fd5bae, before the repairs of the latest design review: Q1's current designed for 85 C, the headroom held up to -10 dBm (the datasheet's absolute maximum input), the LO sense, the faster and mismatch-checked senses, and the block-by-block model. The only `.ci/run` made since, of commit 873a212, ended SIGNOFF PASS for `core.toml` and SIGNOFF FAIL for `mesrx.toml`; its failures were mended after it and those benches run again one at a time, and no whole run has been made since (`doc/design_notes.rst`, Run of CI after the review's repairs). The planted faults are six: the missing start-up device (bias_startup), the halved core current (sense_verdicts), Q3's reference feed drawn at twice its length (sense_verdicts), a pair device on the wrong load (LVS), the stage-1 load resistor drawn a tenth of its length (noise_figure, through the model) and a bias sense read two cycles early in the sequencer (sequencer_bench). Two figures stay unmet and are listed in `signoff/pending`: the IF offset stretch row after four recorded attempts (`doc/if_offset/`), and the detector's verdicts under 10 mismatch seeds at slow_hot and fast_cold, which `make mismatch` runs outside CI (`doc/mismatch.rst`). Model P1dB, compression curves and gain across the band are in `doc/sweeps.rst`, made by `make sweeps`.
+The table and the datasheet's characteristics come from one run of CI on commit ada2ba3; the commits after it change documents only. The planted faults are six: the missing start-up device (bias_startup), the halved core current (sense_verdicts), Q3's reference feed drawn at twice its length (sense_verdicts), a pair device on the wrong load (LVS), the stage-1 load resistor drawn a tenth of its length (noise_figure_typical, the model's noise estimate at tt) and a bias sense read two cycles early in the sequencer (sequencer_bench). One figure stays unmet and is listed in `signoff/pending`: the IF offset stretch row after four recorded attempts (`doc/if_offset/`). The detector's verdicts under 10 mismatch seeds at slow_hot, fast_cold and slow_cold, which `make mismatch` runs outside CI, are all right (`doc/mismatch.rst`), and so is the compression at the eight crossings of `make crossings`. Model P1dB, compression curves and gain across the band are in `doc/sweeps.rst`, made by `make sweeps` on an earlier commit that it names. CI takes about 43 minutes on 8 cores and 310 CPU minutes, over its 25-minute aim (`doc/design_notes.rst`, Run of CI for the detector and compression repairs).
 
 ## Sign-off
 
