@@ -939,10 +939,7 @@ The project root inside an included file
    under $ROOT, which the sign-off tool fills in for its own runs only, so
    ngspice found no object, the sequencer never moved and the sweep at tt
    failed (``make sweeps`` of commit 36ae762). Derived decks now read the
-   bench's own include files in, with $ROOT filled. The tt sweep in
-   ``doc/sweeps.rst`` was run again after that fix (commit 4fc2a6c), and the
-   slow_hot and fast_cold sweeps are those of 36ae762, whose code for them did
-   not change.
+   bench's own include files in, with $ROOT filled.
 
 Reads past the end of a run
    The hold-droop deck stopped at 1.010 us and the detector bench read its

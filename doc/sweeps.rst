@@ -2,7 +2,7 @@ Sweeps
 ======
 
 This page is written by ``make sweeps`` (``mesrx/sweeps_report.py``) from the
-runs in ``build/sweeps``, reported at commit 5ed1b3e. The model takes its parameters
+runs in ``build/sweeps``, reported at commit 8f4b117. The model takes its parameters
 from the block benches at each corner, on the extracted core, and the merged stage's
 compression from a run that drives rf1 alone at five levels. Transistor points
 are the compression bench's own homodyne runs at -40, -25, -22 and -19 dBm.
@@ -20,26 +20,26 @@ first. The noise figure is the model's estimate by Friis from .noise.
      - DSB NF, model estimate, dB
      - IF pole, transistors, MHz
    * - tt
-     - 21.987
-     - 22.07
-     - -18.07
-     - -19.94
-     - 6.132
-     - 448.3
+     - 22.470
+     - 22.36
+     - -17.35
+     - -19.96
+     - 5.939
+     - 443.4
    * - slow_hot
-     - 16.451
-     - 16.61
-     - -14.88
-     - -19.13
-     - 8.971
-     - 418.0
+     - 17.219
+     - 17.16
+     - -15.01
+     - -19.00
+     - 8.709
+     - 413.6
    * - fast_cold
-     - 25.891
-     - 25.91
-     - -21.02
-     - -22.15
-     - 4.614
-     - 469.5
+     - 26.262
+     - 26.14
+     - -19.91
+     - -22.18
+     - 4.430
+     - 464.7
 
 Failed runs
 -----------
