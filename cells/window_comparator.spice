@@ -33,7 +33,7 @@ xw_node_amplified node_amplified gnd cparasitic c=3f
 xw_edge_amplified edge_amplified gnd cparasitic c=3f
 
 * low edge comparator, high output below the edge
-xm_second_tail second_tail pbias vcc vcc sg13_hv_pmos w=40u l=0.5u ng=1 m=3 as=13.6p ad=13.6p ps=80.68u pd=80.68u    $ 120 uA slews the output through its swing within 1 ns
+xm_second_tail second_tail pbias vcc vcc sg13_hv_pmos w=40u l=0.5u ng=1 m=3 as=13.6p ad=13.6p ps=80.68u pd=80.68u    $ 120 uA, as the preamplifier
 xm_second_node low_mirror node_amplified second_tail second_tail sg13_hv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xm_second_edge below_low edge_amplified second_tail second_tail sg13_hv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xm_low_mirror_diode low_mirror low_mirror gnd gnd sg13_hv_nmos w=8u l=1u ng=1 m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u
