@@ -216,6 +216,18 @@ Followers, pair and cascode past 1.5 V at -10 dBm
    fast_cold deck through in about the same time (scratch copy), and turns
    the RF phase over 0.1 ns.
 
+Headroom peaks not confirmed at half the step
+   The headroom bench integrates with gear at a 1 ps ceiling, which damps the
+   61 GHz tanks a little each step. Its 64 GHz deck at fast_hot, rerun at a
+   0.5 ps ceiling, read the LO buffer's xq7a at 1.4964 V over the receive
+   window against 1.4644 V at 1 ps, and 1.4512 against 1.4308 V in the test
+   window up to 9.9 ns, then stopped with "timestep too small" in Q1 at the
+   10 ns select edge (copy of the CI run's deck of commit ada2ba3). The
+   hbt_vce_max row passes at 1 ps, but the peak is not shown converged, and
+   at 0.5 ps the LO buffer keeps only 4 mV under 1.5 V. No fix was made: it
+   needs both a step that runs through the select edges and a lower LO
+   buffer VCE at fast_hot, and it stands in ``signoff/pending``.
+
 Test block
 ----------
 
