@@ -6,7 +6,7 @@ LAYOUT := build/layout/merged_mixer.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DEPS := build/python.stamp
 
-.PHONY: typ test pytest signoff cosim layout corners deps core model selftest sweeps mismatch crossings ramp clean
+.PHONY: typ test pytest wide-space signoff cosim layout corners deps core model selftest sweeps mismatch crossings ramp clean
 
 # the table reads the values and netlists that this run wrote into its emptied out folder
 TYP := build/typ
@@ -14,10 +14,14 @@ typ: $(DEPS) $(COSIM) $(LAYOUT)
 	signoff sim signoff/mesrx.toml homodyne sparam model --corner tt -j 3 --out $(TYP)
 	@$(PYTHON) -m mesrx.typ_table $(TYP)
 
-test: pytest signoff
+test: pytest wide-space signoff
 
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q
+
+# the kit's deck misses a notch beside wide metal, so this check runs too
+wide-space: $(DEPS) $(LAYOUT)
+	$(PYTHON) -m mesrx.wide_space $(LAYOUT)
 
 # the configurations run side by side, each into its own log, printed in turn
 signoff: $(DEPS) $(COSIM) $(LAYOUT)

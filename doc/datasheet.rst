@@ -249,8 +249,9 @@ The drawn core holds Q3 (four instances on one degenerated emitter) and its
 bias reference side by side, the switching pair as an A B B A cross with a
 dummy at each end, the interdigitated rsil loads with their dummies, the IF
 filter capacitors and the pair's base resistors. It is drawn by one Magic Tcl
-script from the kit's device cells, passes the kit's DRC deck with no error,
-matches its schematic in LVS, and its extracted netlist (capacitance only) is
+script from the kit's device cells, passes the kit's DRC deck and the
+project's check of space beside wide metal (which also measures notches) with
+no error, matches its schematic in LVS, and its extracted netlist (capacitance only) is
 simulated in every channel testbench. The coils stay outside.
 
 .. image:: merged_mixer_layout.png

@@ -608,6 +608,16 @@ Segment lengths off the grid
    are computed in floating point and rounded to the 5 nm grid, because 170/6
    gave off-grid EXTBlock and PolyRes shapes.
 
+Space between the IF capacitors' plates
+   The Metal5 bottom plates of xcfn and xcfp are 27.2 um wide, and the tail
+   band joins them along their lower edge, so the space between them is a
+   notch within one shape. Mn.f asks 0.6 um beside metal wider than 10 um over
+   a run of more than 10 um, and the plates stand 0.66 um apart. The kit's
+   deck checks M1.e, M1.f, Mn.e and Mn.f as a separation between the metal and
+   its wide part, which does not measure a notch, so ``make wide-space``
+   (``mesrx/wide_space.py``) checks those four rules on the core's Metal1 to
+   Metal5 with notches included.
+
 Crossed corners
 ---------------
 

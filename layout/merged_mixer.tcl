@@ -370,8 +370,9 @@ plate lon $xcn $ycp $cp
 # if filter capacitors above the resistor row, top plates on the output straps
 set cf [size cf w]
 set ycf [expr {$yl + max([seg rl], [seg rshunt], [seg rref]) + 2.0}]
-place xcfn mm_cf [expr {$xifn + 1.82 - $cf}] $ycf
-place xcfp mm_cf [expr {$xifp - 1.82}] $ycf
+# their metal5 plates are wide, so they stand 0.66 um apart (Mn.f asks 0.6 um)
+place xcfn mm_cf [expr {$xifn + 1.67 - $cf}] $ycf
+place xcfp mm_cf [expr {$xifp - 1.67}] $ycf
 rect metal6 [expr {$xifn - 0.82}] [expr {$yl + 1.0}] [expr {$xifn + 0.82}] [expr {$ycf + 2.0}]
 rect metal6 [expr {$xifp - 0.82}] $yifp [expr {$xifp + 0.82}] [expr {$ycf + 2.0}]
 pin ifn metal6 [expr {$xifn - 0.82}] [expr {$ycf - 3.0}] [expr {$xifn + 0.82}] [expr {$ycf - 1.0}]

@@ -52,7 +52,7 @@ The table and the datasheet's characteristics come from one run of CI on commit 
 
 ## Sign-off
 
-The project needs the `signoff` command, installed on the design machines; `signoff help` describes it. `make test` runs the pytest suite and then `signoff run` on every configuration in `signoff/`: `mesrx.toml` (kind models, every row of the specification on the whole channel, the model, the sequencer's Icarus benches and its flow), `core.toml` (kind analog, the drawn merged core: DRC, LVS, extraction and its own gain row) and `crossed.toml` (the compression bench with fast devices at 1.62 V and -20 C, a crossing of the supply and temperature ranges that the five corners leave out). They run side by side and print their reports in turn. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which also lists every row, cell and planted fault of the specification that is not built yet.
+The project needs the `signoff` command, installed on the design machines; `signoff help` describes it. `make test` runs the pytest suite, then the check of space beside wide metal on the merged core's layout (`make wide-space`), and then `signoff run` on every configuration in `signoff/`: `mesrx.toml` (kind models, every row of the specification on the whole channel, the model, the sequencer's Icarus benches and its flow), `core.toml` (kind analog, the drawn merged core: DRC, LVS, extraction and its own gain row) and `crossed.toml` (the compression bench with fast devices at 1.62 V and -20 C, a crossing of the supply and temperature ranges that the five corners leave out). They run side by side and print their reports in turn. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which also lists every row, cell and planted fault of the specification that is not built yet.
 
 ## Use
 
@@ -61,7 +61,7 @@ On a fresh machine, `make typ` and `make test` do all the set-up themselves.
 | command | what it does |
 |---|---|
 | `make typ` | the whole channel at the typical corner, with the merged core extracted from its layout; ends with a table of conversion gain and S11 (transistors) and the noise estimate (model), each with its tag |
-| `make test` | pytest, then `signoff run` on every configuration |
+| `make test` | pytest, the wide-metal space check, then `signoff run` on every configuration |
 | `make corners` | the channel benches at every corner, and the IF offset under mismatch |
 | `make core` | builds the merged core's layout and signs it off alone (`signoff/core.toml`) |
 | `make model` | fits the Python model from its block benches at every corner and compares its gain with the channel's homodyne |
@@ -72,8 +72,9 @@ On a fresh machine, `make typ` and `make test` do all the set-up themselves.
 | `make ramp` | peak VCE of every HBT while VCC and VDDD rise together from 0 V in 2 us, at the five corners (`benches/ramp.toml`) |
 | `make cosim` | builds the sequencer for ngspice's d_cosim (Icarus) |
 | `make layout` | the merged core's GDS only, into `build/layout/` |
+| `make wide-space` | rules M1.e, M1.f, Mn.e and Mn.f of the kit on the merged core's metal, notches within one shape included, which the kit's deck does not measure (`mesrx/wide_space.py`) |
 
-The tools are ngspice 45 with the kit's compiled models, Icarus Verilog 13, Yosys with read_slang, OpenROAD and the kit's stock OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), GNU make and Python 3.11. The Makefile installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, spicelib, pytest) before any target that needs them, and `.ci/run` installs make and patch. The kit is IHP SG13G2 in `$PDK_ROOT`.
+The tools are ngspice 45 with the kit's compiled models, Icarus Verilog 13, Yosys with read_slang, OpenROAD and the kit's stock OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), GNU make and Python 3.11. The Makefile installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, spicelib, pytest, klayout) before any target that needs them, and `.ci/run` installs make and patch. The kit is IHP SG13G2 in `$PDK_ROOT`.
 
 The analog top, `cells/mesrx_channel.spice`, brings out SEL0, SEL1, HOLD and WIN_OK between the channel and the sequencer; the benches join them through `benches/sequencer.inc`, which runs `rtl/selftest.sv` in d_cosim between kit standard cells.
 
@@ -86,7 +87,7 @@ The analog top, `cells/mesrx_channel.spice`, brings out SEL0, SEL1, HOLD and WIN
 | `benches/` | ngspice decks, and deck templates run by the measurement code and the model |
 | `rtl/` | the sequencer, its d_cosim wrapper, and in `rtl/tb/` its Icarus testbench, reset test and model of WIN_OK |
 | `flow/` | the sequencer's configuration and constraints for the kit's stock OpenROAD flow |
-| `mesrx/` | Python measurement code, the system model (`model.py`) and its bench, the flow script and the sweeps |
+| `mesrx/` | Python measurement code, the system model (`model.py`) and its bench, the flow script, the sweeps and the wide-metal space check |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `signoff/` | the three sign-off configurations, the locked limits and the pending list |
 | `doc/` | the datasheet, the sweeps, the design review table, the design notes and the plots |
