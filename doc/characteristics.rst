@@ -1,4 +1,4 @@
-.. Written by mesrx/characteristics.py from spec/values.csv of the .ci/run of commit ada2ba3 in a clean clone (2603 s on 8 cores).
+.. Written by mesrx/characteristics.py from spec/values.csv of the .ci/run of commit 4beac08 in a clean clone (997 s on 8 cores).
 
 Min and max are over the corners of that run and their mismatch draws, typ is tt.
 
@@ -56,7 +56,7 @@ Min and max are over the corners of that run and their mismatch draws, typ is tt
    * - IF response at 50 MHz against DC
      - 0.1986
      - 0.308
-     - 0.4532
+     - 0.4531
      - dB
      - transistors, merged core extracted, other blocks schematic
    * - Rollett K of stage 1, 1 to 120 GHz, least
@@ -68,7 +68,7 @@ Min and max are over the corners of that run and their mismatch draws, typ is tt
    * - Highest HBT VCE, -10 dBm, LO at 57 and 64 GHz, both modes
      - 1.256
      - 1.349
-     - 1.464
+     - 1.465
      - V
      - transistors, merged core extracted, other blocks schematic
    * - Bias start-up time
@@ -126,21 +126,21 @@ Min and max are over the corners of that run and their mismatch draws, typ is tt
      - 
      - transistors, merged core extracted, other blocks schematic
    * - Node X, LO off, 30 seeds
-     - 0.4679
+     - 0.4682
      - 0.5483
-     - 0.5745
+     - 0.5747
      - V
      - transistors, merged core extracted, other blocks schematic
    * - Pair collector-base margin, LO off, 30 seeds
-     - -36.15
-     - 57.3
-     - 85.34
+     - -36.45
+     - 58
+     - 86.36
      - mV
      - transistors, merged core extracted, other blocks schematic
    * - Load drop sigma over mean, 30 seeds
-     - 0.03551
+     - 0.035
      - 
-     - 0.03887
+     - 0.03825
      - 
      - transistors, merged core extracted, other blocks schematic
    * - Pair base level sigma, 30 seeds
@@ -168,9 +168,9 @@ Min and max are over the corners of that run and their mismatch draws, typ is tt
      - %
      - transistors, merged core extracted, other blocks schematic
    * - IF DC offset, mean and 3 sigma of 30 seeds, tt (stretch)
-     - -22.72
+     - -22.19
      - 
-     - 26.15
+     - 25.49
      - mV
      - transistors, merged core extracted, other blocks schematic
    * - DSB noise figure, stretch limit

@@ -119,7 +119,8 @@ and emitter while the LO runs. The headroom testbench drives -10 dBm with its
 phase stepped in quarter turns, with the LO at each band edge, through receive
 mode and then each test-mode channel, and reads the terminal voltages of all
 54 HBTs. It reads these peaks at a 1 ps step. At 0.5 ps the LO buffer's
-peak at fast_hot rose from 1.464 to 1.496 V, so the rating is not yet shown
+peak at fast_hot rose from 1.464 to 1.496 V (decks of the CI run of commit
+ada2ba3), so the rating is not yet shown
 at a converged step. An LO switched on while -10 dBm is already present takes
 the LO buffer over 1.5 V at fast_hot as its amplitude rises. A single-chip radar's
 own transmit leakage can reach this level.

@@ -1286,6 +1286,68 @@ Run of CI for the detector and compression repairs
    3 ns of the headroom run at tt, but the bench keeps gear, which the -10 dBm
    runs needed to converge.
 
+Run of CI with the IF capacitors moved apart
+   One ``.ci/run`` in a clean clone of commit 4beac08, with an empty HOME and
+   the three configurations side by side, took 997 s of wall time on 8 cores,
+   and ``time`` of the whole run gave 120.8 minutes of user and 1.1 of system
+   CPU. All three configurations ended SIGNOFF PASS, ``mesrx.toml`` with 34 of
+   34 rows and 5 of 5 planted faults, and ``make wide-space`` found no error.
+   The run is within the 25 minutes and 200 CPU minutes that CI is given, and
+   on a 2-core machine it would take about 61 minutes, within CI's 120.
+
+   The table gives each bench's CPU (user and system) from ``time`` of
+   ``signoff sim signoff/mesrx.toml BENCH --corner tt --samples 0 -j 1`` in
+   that clone after the CI run, eight benches at a time. Every bench took 30
+   to 62% of the CPU of the measurements above, most of them 35 to 45%, and
+   the OpenROAD flow 40% although its design did not change, so the earlier
+   figures reflect a slower or busier machine and not the circuits.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - CPU at tt, s
+        - Runs in CI
+      * - headroom
+        - 224
+        - 5
+      * - detector
+        - 135
+        - 15 (5 corners, 10 seeds at tt)
+      * - sense_lo
+        - 118
+        - 1
+      * - selftest
+        - 113
+        - 5
+      * - compression
+        - 101
+        - 6 (5 corners, and the crossing of ``crossed.toml``)
+      * - flow
+        - 86
+        - 1
+      * - model
+        - 68
+        - 6 (5 corners, the planted fault at tt)
+      * - homodyne
+        - 54
+        - 5
+      * - offset
+        - 21
+        - 30 seeds at tt
+      * - power
+        - 17
+        - 1
+      * - sense
+        - 11
+        - 5, and 10 under two planted faults
+      * - sense_mismatch
+        - 6
+        - 30
+      * - bias, startup, stability, sparam, ifac, selftest_rtl
+        - 2 to 4 each
+        - 95 for bias (5 corners, 30 seeds at three corners), 22 for the others
+
 Operating point of one mismatch draw
    In the CI run above, seed 28 of the bias bench at slow_cold found no
    operating point (gmin and source stepping both failed, and the five bias

@@ -6,7 +6,7 @@ cases through it at the worst corners (cases 1 to 10). A second review of the
 plan and the specification added cases S1 to S3, and a review of the first
 whole channel, with short runs on its netlists, added cases 11 to 18, and a
 review of the signed-off channel cases 19 to 25 and 32, and a review of
-the repaired channel cases R1 to R3. Each row
+the repaired channel cases R1 to R4. Each row
 gives the failing case, its severity, what was done about it, and the run that
 covers it. A bench named here is a bench of ``signoff/mesrx.toml`` or
 ``signoff/core.toml``, run at the corners of its rows by ``signoff run``.
@@ -369,3 +369,10 @@ Review of the repaired channel
      - moderate
      - Tables written from the final CI run, and the three conditions stated.
      - ``make ramp``; the CI run named in the tables
+   * - R4
+     - The tail band joined the IF capacitors' Metal5 plates, leaving a
+       0.36 um notch beside 27 um wide metal where Mn.f asks 0.6 um. The
+       kit's deck does not measure a notch under that rule.
+     - serious
+     - The plates stand 0.66 um apart.
+     - ``make wide-space``, run by ``make test``

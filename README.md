@@ -7,7 +7,7 @@ The datasheet, `doc/datasheet.rst`, gives the block diagram, the pins, the elect
 ## Results
 
 <!-- results: written by mesrx/characteristics.py -->
-Figures from spec/values.csv of the .ci/run of commit ada2ba3 in a clean clone (2603 s on 8 cores). Transistor rows simulate the merged core as extracted from its layout and the other blocks as schematics; model rows are the Python model's, and its noise figure is an estimate.
+Figures from spec/values.csv of the .ci/run of commit 4beac08 in a clean clone (997 s on 8 cores). Transistor rows simulate the merged core as extracted from its layout and the other blocks as schematics; model rows are the Python model's, and its noise figure is an estimate.
 
 | row | limit | tt | worst | where | source |
 |---|---|---|---|---|---|
@@ -18,9 +18,9 @@ Figures from spec/values.csv of the .ci/run of commit ada2ba3 in a clean clone (
 | DSB noise figure, estimate by Friis from .noise | at most 11 dB | 5.939 | 8.709 | slow_hot | model |
 | Model gain against transistors | at most 1.5 dB | 0.043 | 0.069 | fast_cold | model |
 | Supply power, LO running, tt | at most 55 mW | 32.72 | 32.72 | tt | transistors |
-| IF response at 50 MHz against DC | at most 1 dB | 0.308 | 0.4532 | fast_cold | transistors |
+| IF response at 50 MHz against DC | at most 1 dB | 0.308 | 0.4531 | fast_cold | transistors |
 | Rollett K of stage 1, 1 to 120 GHz, least | at least 1 | 108 | 108 | tt | transistors |
-| Highest HBT VCE, -10 dBm, LO at 57 and 64 GHz, both modes | at most 1.5 V | 1.349 | 1.464 | fast_hot | transistors |
+| Highest HBT VCE, -10 dBm, LO at 57 and 64 GHz, both modes | at most 1.5 V | 1.349 | 1.465 | fast_hot | transistors |
 | Bias start-up time | at most 2 us | 0.2452 | 0.3978 | slow_hot | transistors, ptat_bias alone |
 | Detector step, -30 dBm, worst phase | at least 20 mV | 119.9 | 44.58 | slow_hot | transistors |
 | Comparator verdicts wrong | at most 0 | 0 | 0 | tt | transistors |
@@ -30,14 +30,14 @@ Figures from spec/values.csv of the .ci/run of commit ada2ba3 in a clean clone (
 | Held detector level droop over 1 us | at most 3 mV | 0.017 | 0.14 | slow_cold | transistors |
 | Senses wrong, each bias nominal, doubled and halved, LO tail dead | at most 0 | 0 | 0 | tt | transistors |
 | Senses wrong, sense 2 nominal, doubled and halved, 10 seeds | at most 0 |  | 0 | slow_hot | transistors |
-| Node X, LO off, 30 seeds | at least 0.45 V | 0.5483 | 0.4679 | slow_hot | transistors |
-| Pair collector-base margin, LO off, 30 seeds | at least -50 mV | 57.3 | -36.15 | slow_cold | transistors |
-| Load drop sigma over mean, 30 seeds | at most 0.05 |  | 0.03887 | slow_cold, sigma/mean of 30 samples | transistors |
+| Node X, LO off, 30 seeds | at least 0.45 V | 0.5483 | 0.4682 | slow_hot | transistors |
+| Pair collector-base margin, LO off, 30 seeds | at least -50 mV | 58 | -36.45 | slow_cold | transistors |
+| Load drop sigma over mean, 30 seeds | at most 0.05 |  | 0.03825 | slow_cold, sigma/mean of 30 samples | transistors |
 | Pair base level sigma, 30 seeds | at most 0.025 V |  | 0.01413 | slow_hot, sigma of 30 samples | transistors |
 | Cascode level sigma, 30 seeds | at most 0.025 V |  | 0.006838 | slow_hot, sigma of 30 samples | transistors |
 | Q1 current against its law | at least -8 and at most 8 % | 0.02312 | 5.169 | fast_hot | transistors |
 | Q1 current against its law, sigma of 30 seeds | at most 10 % |  | 8.228 | slow_hot, sigma of 30 samples | transistors |
-| IF DC offset, mean and 3 sigma of 30 seeds, tt (stretch) | at least -10 and at most 10 mV |  | 26.15 | tt, 3sigma of 30 samples | transistors |
+| IF DC offset, mean and 3 sigma of 30 seeds, tt (stretch) | at least -10 and at most 10 mV |  | 25.49 | tt, 3sigma of 30 samples | transistors |
 | DSB noise figure, stretch limit | at most 9 dB | 5.939 | 8.709 | slow_hot | model |
 | Sequencer testbench checks failed | at most 0 | 0 | 0 | tt | RTL, Icarus |
 | Sequencer outputs unknown after reset | at most 0 | 0 | 0 | tt | RTL, Icarus |
@@ -48,7 +48,7 @@ Figures from spec/values.csv of the .ci/run of commit ada2ba3 in a clean clone (
 | Sequencer routing violations | at most 0 | 0 | 0 | tt | routed |
 <!-- end of results -->
 
-The table and the datasheet's characteristics come from one run of CI on commit ada2ba3; the commits after it change documents and comments only. The planted faults are six: the missing start-up device (bias_startup), the halved core current (sense_verdicts), Q3's reference feed drawn at twice its length (sense_verdicts), a pair device on the wrong load (LVS), the stage-1 load resistor drawn a tenth of its length (noise_figure_typical, the model's noise estimate at tt) and a bias sense read two cycles early in the sequencer (sequencer_bench). Two items stand in `signoff/pending`: the IF offset stretch row, unmet after four recorded attempts (`doc/if_offset/`), and the headroom bench's VCE peaks, which a run at half its 1 ps step does not confirm (the LO buffer at fast_hot read 1.496 V at 0.5 ps against 1.464 V). The detector's verdicts under 10 mismatch seeds at slow_hot, fast_cold and slow_cold, which `make mismatch` runs outside CI, are all right (`doc/mismatch.rst`), and so is the compression at the eight crossings of `make crossings`. Model P1dB, compression curves and gain across the band are in `doc/sweeps.rst`, made by `make sweeps` on the circuits of that run. CI takes about 43 minutes on 8 cores and 310 CPU minutes, over its 25-minute aim (`doc/design_notes.rst`, Run of CI for the detector and compression repairs).
+The table and the datasheet's characteristics come from one run of CI on commit 4beac08; the commit after it changes documents only. The planted faults are six: the missing start-up device (bias_startup), the halved core current (sense_verdicts), Q3's reference feed drawn at twice its length (sense_verdicts), a pair device on the wrong load (LVS), the stage-1 load resistor drawn a tenth of its length (noise_figure_typical, the model's noise estimate at tt) and a bias sense read two cycles early in the sequencer (sequencer_bench). Three items stand in `signoff/pending`: the IF offset stretch row, unmet after four recorded attempts (`doc/if_offset/`), the headroom bench's VCE peaks, which a run at half its 1 ps step does not confirm (the LO buffer at fast_hot read 1.496 V at 0.5 ps against 1.464 V at 1 ps, decks of the CI run of commit ada2ba3), and a tool row: the kit's DRC deck does not measure a notch beside wide metal, so `make wide-space` stands in for those rules. The detector's verdicts under 10 mismatch seeds at slow_hot, fast_cold and slow_cold, which `make mismatch` runs outside CI, are all right (`doc/mismatch.rst`), and so is the compression at the eight crossings of `make crossings`. Model P1dB, compression curves and gain across the band are in `doc/sweeps.rst`, made by `make sweeps` on the circuits of that run. CI took 997 s on 8 cores and 122 CPU minutes in the run of commit 4beac08, within its 25 minutes and 200 CPU minutes (`doc/design_notes.rst`, Run of CI with the IF capacitors moved apart).
 
 ## Sign-off
 
