@@ -48,6 +48,8 @@ def check(gds):
     layout = db.Layout()
     layout.read(gds)
     top = layout.top_cell()
+    if all(layout.find_layer(*number) is None for number in METALS.values()):
+        raise ValueError(f"{gds} holds no Metal1 to Metal5")
     misses = []
     for name, metal, space, width, run in kit_rules():
         index = layout.find_layer(*METALS[metal])
@@ -64,7 +66,10 @@ def check(gds):
 def main():
     if len(sys.argv) != 2 or not os.path.isfile(sys.argv[1]):
         sys.exit("usage: python -m mesrx.wide_space LAYOUT.gds (the file must exist)")
-    misses = check(sys.argv[1])
+    try:
+        misses = check(sys.argv[1])
+    except (OSError, RuntimeError, ValueError) as error:
+        sys.exit(f"wide_space: {error}")
     for line in misses:
         print(line)
     print(f"wide metal space: {len(misses)} errors in {sys.argv[1]}")

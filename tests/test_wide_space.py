@@ -33,6 +33,13 @@ def test_legal_gap_and_narrow_lines_pass():
     assert wide_space(region((0, 0, 12, 8), (12.36, 0, 24.36, 8)), DBU, *metal5_f()) == []
 
 
-def test_missing_layout_fails(tmp_path):
-    run = subprocess.run([sys.executable, "-m", "mesrx.wide_space", str(tmp_path / "absent.gds")], capture_output=True)
-    assert run.returncode != 0
+def run_check(path):
+    return subprocess.run([sys.executable, "-m", "mesrx.wide_space", str(path)], capture_output=True).returncode
+
+
+def test_missing_or_metal_free_layout_fails(tmp_path):
+    assert run_check(tmp_path / "absent.gds") != 0
+    layout = db.Layout()
+    layout.create_cell("empty").shapes(layout.layer(1, 0)).insert(db.Box(0, 0, 1000, 1000))
+    layout.write(str(tmp_path / "empty.gds"))
+    assert run_check(tmp_path / "empty.gds") != 0
