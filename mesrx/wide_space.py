@@ -20,10 +20,9 @@ def kit_rules():
     rules = []
     for metal in METALS:
         prefix = "M1" if metal == "Metal1" else "Mn"
-        name = "M1" if metal == "Metal1" else f"M{metal[-1]}"
         for letter in "ef":
             key = f"{prefix}_{letter}"
-            rules.append((f"{name}.{letter}", metal, values[key], values[key + "_w"], values[key + "_cr"]))
+            rules.append((f"M{metal[-1]}.{letter}", metal, values[key], values[key + "_w"], values[key + "_cr"]))
     return rules
 
 
@@ -48,14 +47,14 @@ def check(gds):
     layout = db.Layout()
     layout.read(gds)
     top = layout.top_cell()
-    if all(layout.find_layer(*number) is None for number in METALS.values()):
+    indexes = {metal: layout.find_layer(*number) for metal, number in METALS.items()}
+    if all(index is None for index in indexes.values()):
         raise ValueError(f"{gds} holds no Metal1 to Metal5")
     misses = []
     for name, metal, space, width, run in kit_rules():
-        index = layout.find_layer(*METALS[metal])
-        if index is None:
+        if indexes[metal] is None:
             continue
-        region = db.Region(top.begin_shapes_rec(index))
+        region = db.Region(top.begin_shapes_rec(indexes[metal]))
         for pair in wide_space(region, layout.dbu, space, width, run):
             box = pair.bbox().to_dtype(layout.dbu)
             gap = pair.distance() * layout.dbu
