@@ -48,7 +48,7 @@ Figures from spec/values.csv of the .ci/run of commit 4beac08 in a clean clone (
 | Sequencer routing violations | at most 0 | 0 | 0 | tt | routed |
 <!-- end of results -->
 
-The table and the datasheet's characteristics come from one run of CI on commit 4beac08; the commits after it change documents and the wide-metal space check's code, which now also fails on a layout that holds no metal. The planted faults are six: the missing start-up device (bias_startup), the halved core current (sense_verdicts), Q3's reference feed drawn at twice its length (sense_verdicts), a pair device on the wrong load (LVS), the stage-1 load resistor drawn a tenth of its length (noise_figure_typical, the model's noise estimate at tt) and a bias sense read two cycles early in the sequencer (sequencer_bench). Five items stand in `signoff/pending`: the quadrature twin and the 20 GHz LO tripler, which the specification names as later work and which are not built, the IF offset stretch row, unmet after four recorded attempts (`doc/if_offset/`), the headroom bench's VCE peaks, which a run at half its 1 ps step does not confirm (the LO buffer at fast_hot read 1.496 V at 0.5 ps against 1.464 V at 1 ps, decks of the CI run of commit ada2ba3), and a tool row: the kit's DRC deck does not measure a notch beside wide metal, so `make wide-space` stands in for those rules. The detector's verdicts under 10 mismatch seeds at slow_hot, fast_cold and slow_cold, which `make mismatch` runs outside CI, are all right (`doc/mismatch.rst`), and so is the compression at the eight crossings of `make crossings`. Model P1dB, compression curves and gain across the band are in `doc/sweeps.rst`, made by `make sweeps` on the circuits of that run. CI took 997 s on 8 cores and 122 CPU minutes in the run of commit 4beac08, within its 25 minutes and 200 CPU minutes (`doc/design_notes.rst`, Run of CI with the IF capacitors moved apart).
+The table and the datasheet's characteristics come from one run of CI on commit 4beac08; the commits after it change documents, the pending list and the wide-metal space check's code, which now also fails on a layout that holds no metal. The planted faults are six: the missing start-up device (bias_startup), the halved core current (sense_verdicts), Q3's reference feed drawn at twice its length (sense_verdicts), a pair device on the wrong load (LVS), the stage-1 load resistor drawn a tenth of its length (noise_figure_typical, the model's noise estimate at tt) and a bias sense read two cycles early in the sequencer (sequencer_bench). Five items stand in `signoff/pending`: the quadrature twin and the 20 GHz LO tripler, which the specification names as later work and which are not built, the IF offset stretch row, unmet after four recorded attempts (`doc/if_offset/`), the headroom bench's VCE peaks, which a run at half its 1 ps step does not confirm (the LO buffer at fast_hot read 1.496 V at 0.5 ps against 1.464 V at 1 ps, decks of the CI run of commit ada2ba3), and a tool row: the kit's DRC deck does not measure a notch beside wide metal, so `make wide-space` stands in for those rules. The detector's verdicts under 10 mismatch seeds at slow_hot, fast_cold and slow_cold, which `make mismatch` runs outside CI, are all right (`doc/mismatch.rst`), and so is the compression at the eight crossings of `make crossings`. Model P1dB, compression curves and gain across the band are in `doc/sweeps.rst`, made by `make sweeps` on the circuits of that run. CI took 997 s on 8 cores and 122 CPU minutes in the run of commit 4beac08, within its 25 minutes and 200 CPU minutes (`doc/design_notes.rst`, Run of CI with the IF capacitors moved apart).
 
 ## Sign-off
 
