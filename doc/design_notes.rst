@@ -1294,6 +1294,10 @@ Run of CI with the IF capacitors moved apart
    34 rows and 5 of 5 planted faults, and ``make wide-space`` found no error.
    The run is within the 25 minutes and 200 CPU minutes that CI is given, and
    on a 2-core machine it would take about 61 minutes, within CI's 120.
+   A later ``.ci/run`` in a fresh clone of commit 15136fe, whose changes
+   against 4beac08 are documents, the pending list and the check's code, took
+   955 s of wall time and 117.2 minutes of user and 1.0 of system CPU, with
+   the same verdicts and the same figures.
 
    The table gives each bench's CPU (user and system) from ``time`` of
    ``signoff sim signoff/mesrx.toml BENCH --corner tt --samples 0 -j 1`` in
